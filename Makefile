@@ -1,0 +1,77 @@
+# ==============================================================================
+# Makefile   build, simulation and test targets of Barsync
+# ==============================================================================
+
+SHELL      := bash
+PDK        ?= ihp-sg13g2
+export PDK
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD      := build
+
+# ---------------------------------------------------------------- leaf cells
+CELLS      := cs_stage sq_buf edge_xnor bias_trim
+NETLISTS   := $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlist stimuli
+all: netlist stimuli
+
+stimuli: $(STIMULI)
+
+netlist: $(NETLISTS)
+
+# Serialised on purpose: many xschem runs started together can cut a netlist short.
+$(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/xschem
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(BUILD)/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+$(BUILD)/xschem:
+	mkdir -p $@
+
+# ---------------------------------------------------------------- bench stimuli
+STIMULI    := $(BUILD)/cases/din_packet64.sp
+
+$(BUILD)/cases/din_packet64.sp: tests/cases/packet64.txt barsync/stimulus.py
+	@mkdir -p $(@D)
+	python3 -m barsync.stimulus $< $@ --start 1.05e-3
+
+# ---------------------------------------------------------------- simulation
+CONFIG     := signoff/barsync.toml
+CORNERS    := tt ss ff
+CORNER     ?= tt
+VDD        ?=
+T          ?=
+FIGURES    := trim_code|period_error_pct|bit_errors
+
+.PHONY: typ cal check-condition
+typ: all
+	signoff sim $(CONFIG) cdr --corner tt | tee $(BUILD)/typ.log
+	@grep -E '($(FIGURES))' $(BUILD)/typ.log || { echo "make typ: no figures printed"; exit 1; }
+
+cal: all check-condition
+	signoff sim $(CONFIG) cal --corner $(CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
+
+check-condition:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "make cal: unknown corner '$(CORNER)'; the corners are $(CORNERS)"; exit 2;; esac
+	@python3 -c 'import sys; v, t = sys.argv[1], sys.argv[2]; \
+	  bad = (v and not 1.08 <= float(v) <= 1.32) or (t and not -40 <= float(t) <= 85); \
+	  sys.exit("make cal: VDD must lie in 1.08..1.32 V and T in -40..85 C" if bad else 0)' '$(VDD)' '$(T)'
+
+# ---------------------------------------------------------------- tests
+.PHONY: test pytest signoff clean
+test: all pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,94 @@
+# ==============================================================================
+# measure.py   figures of the CDR benches from recorded edges
+# ==============================================================================
+
+import bisect
+
+TRIM_BITS = 6
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- clock
+def mean_period(rises, start, stop, least=4):
+    """Mean period of the rising edges that fall inside start..stop."""
+    inside = [t for t in rises if start <= t <= stop]
+    if len(inside) < least + 1:
+        raise MeasureError(f"{len(inside)} clock edges between {start:g} and {stop:g} s")
+    return (inside[-1] - inside[0]) / (len(inside) - 1)
+
+
+def period_error_pct(period, bit_time):
+    if period <= 0 or bit_time <= 0:
+        raise MeasureError("period and bit time must be positive")
+    return abs(period - bit_time) / bit_time * 100
+
+
+# ---------------------------------------------------------------- trim
+def trim_code(levels, vdd):
+    """Code from the trim pin voltages, LSB first."""
+    if len(levels) != TRIM_BITS:
+        raise MeasureError(f"{len(levels)} trim levels, expected {TRIM_BITS}")
+    code = 0
+    for bit, level in enumerate(levels):
+        if level > 0.8 * vdd:
+            code |= 1 << bit
+        elif level >= 0.2 * vdd:
+            raise MeasureError(f"trim{bit} at {level:.3f} V is no logic level")
+    return code
+
+
+def code_margin(code):
+    top = (1 << TRIM_BITS) - 1
+    if not 0 <= code <= top:
+        raise MeasureError(f"code {code} out of range")
+    return min(code, top - code)
+
+
+# ---------------------------------------------------------------- data
+def bit_errors(bits, start, bit_time, delay, rises, samples):
+    """Sent bits not received exactly once and correctly.
+
+    Bit i is due in the delayed data from start + delay + i * bit_time for one
+    bit time. samples[k] is the value the receiver took at rises[k].
+    """
+    if len(rises) != len(samples):
+        raise MeasureError("every clock edge needs its sample")
+    if any(later <= earlier for earlier, later in zip(rises, rises[1:])):
+        raise MeasureError("clock edges are not in order")
+    errors = []
+    for index, bit in enumerate(bits):
+        low = start + delay + index * bit_time
+        first = bisect.bisect_left(rises, low)
+        last = bisect.bisect_left(rises, low + bit_time)
+        taken = samples[first:last]
+        if len(taken) != 1 or taken[0] != bit:
+            errors.append(index)
+    return errors
+
+
+# ---------------------------------------------------------------- first edge
+def first_edge_errors_pct(releases, falls, rises, bit_time):
+    """|t - Tb/2| / Tb of the first clock edge after each gate release.
+
+    A release with no clock edge before the next gate fall counts as 100 %.
+    """
+    errors = []
+    for release in releases:
+        edge = bisect.bisect_right(rises, release)
+        following = [t for t in falls if t > release]
+        limit = following[0] if following else float("inf")
+        if edge == len(rises) or rises[edge] >= limit:
+            errors.append(100.0)
+            continue
+        errors.append(abs(rises[edge] - release - bit_time / 2) / bit_time * 100)
+    return errors
+
+
+def worst(values, what):
+    values = list(values)
+    if not values:
+        raise MeasureError(f"no {what} to judge")
+    return max(values)

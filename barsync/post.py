@@ -1,0 +1,186 @@
+# ==============================================================================
+# post.py   figures of the benches from their recorded waveforms
+# ==============================================================================
+
+import argparse
+import os
+import sys
+
+from barsync import measure, waves
+
+BIT_TIME = 10e-6
+REFERENCE_HZ = 4e6
+SAMPLE_DELAY = 0.5e-6
+
+
+def load_bits(path):
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip() and not line.startswith("#")]
+    if len(lines) != 1 or set(lines[0]) - {"0", "1"}:
+        raise measure.MeasureError(f"{path} holds no single line of bits")
+    return [int(bit) for bit in lines[0]]
+
+
+def edges(columns, name, vdd, rising=True):
+    return waves.crossings(columns["time"], columns[name], vdd / 2, rising)
+
+
+def supply_power_uw(columns, vdd, start, stop, currents):
+    time = columns["time"]
+    total = sum(-waves.average(time, columns[name], start, stop) for name in currents)
+    return total * vdd * 1e6
+
+
+def code_at_end(columns, vdd):
+    levels = [columns[f"trim{bit}"][-1] for bit in range(measure.TRIM_BITS)]
+    return measure.trim_code(levels, vdd)
+
+
+def calibration(columns, vdd, enable_at, window_end):
+    """Figures of the calibration: code, done time, trimmed period."""
+    done = edges(columns, "done", vdd)
+    if not done:
+        raise measure.MeasureError("done never rises")
+    code = code_at_end(columns, vdd)
+    rises = edges(columns, "clk", vdd)
+    period = measure.mean_period(rises, done[0] + 2 * BIT_TIME, window_end)
+    gate_up = edges(columns, "gate", vdd)
+    first_release = [t for t in gate_up if t > enable_at][:1]
+    start_error = measure.first_edge_errors_pct(first_release, [], rises, BIT_TIME)
+    return {
+        "trim_code": code,
+        "code_margin": measure.code_margin(code),
+        "done_time_us": (done[0] - enable_at) * 1e6,
+        "period_us": period * 1e6,
+        "period_error_pct": measure.period_error_pct(period, BIT_TIME),
+        "first_edge_cal_error_pct": measure.worst(start_error, "calibration release"),
+        "first_window_count": first_window_count(rises, first_release),
+    }, done[0], rises
+
+
+def first_window_count(rises, first_release, settle=16e-6):
+    """Reference cycles of the first counted window, as the logic counts them."""
+    if not first_release:
+        raise measure.MeasureError("the ring is never released")
+    after = [t for t in rises if t > first_release[0] + settle]
+    if len(after) < 9:
+        raise measure.MeasureError("fewer than nine clock edges after the first settling")
+    return round((after[8] - after[0]) * REFERENCE_HZ)
+
+
+def cdr(args, vdd):
+    columns = waves.read_wrdata(args.data, needed=CDR_VECTORS)
+    figures, done_at, rises = calibration(columns, vdd, args.enable_at, args.packet_at)
+    bits = load_bits(args.packet)
+
+    din_edges = sorted(edges(columns, "din", vdd) + edges(columns, "din", vdd, rising=False))
+    data_edges = sorted(edges(columns, "data", vdd) + edges(columns, "data", vdd, rising=False))
+    din_edges = [t for t in din_edges if t >= args.packet_at - BIT_TIME / 4]
+    data_edges = [t for t in data_edges if t >= args.packet_at - BIT_TIME / 4]
+    if not din_edges or len(din_edges) != len(data_edges):
+        raise measure.MeasureError(f"{len(din_edges)} din edges against {len(data_edges)} data edges")
+    delays = [late - early for early, late in zip(din_edges, data_edges)]
+    delay = sum(delays) / len(delays)
+
+    time = columns["time"]
+    taken = [t for t in rises if t >= args.packet_at]
+    samples = [int(waves.value_at(time, columns["q"], t + SAMPLE_DELAY) > vdd / 2) for t in taken]
+    errors = measure.bit_errors(bits, args.packet_at, BIT_TIME, delay, taken, samples)
+
+    gate_up = [t for t in edges(columns, "gate", vdd) if t > done_at]
+    gate_down = [t for t in edges(columns, "gate", vdd, rising=False) if t > done_at]
+    first = measure.first_edge_errors_pct(gate_up, gate_down, rises, BIT_TIME)
+
+    stop = args.packet_at + len(bits) * BIT_TIME
+    figures.update({
+        "bit_errors": len(errors),
+        "first_edge_error_pct": measure.worst(first, "gate release after done"),
+        "gate_releases": len(gate_up),
+        "delay_us": delay * 1e6,
+        "active_power_uw": supply_power_uw(columns, vdd, args.packet_at, stop, ("i_vdda", "i_iref")),
+    })
+    if errors:
+        print("missed bits: " + " ".join(str(index) for index in errors), file=sys.stderr)
+    return figures
+
+
+def cal(args, vdd):
+    columns = waves.read_wrdata(args.data, needed=CAL_VECTORS)
+    figures, _, _ = calibration(columns, vdd, args.enable_at, columns["time"][-1])
+    return figures
+
+
+def pdn(args, vdd):
+    columns = waves.read_wrdata(args.data, needed=("time", "iref", "i_vdda", "i_iref"))
+    time = columns["time"]
+    start = time[-1] - args.window
+    current = -sum(waves.average(time, columns[name], start, time[-1]) for name in ("i_vdda", "i_iref"))
+    iref = [v for t, v in zip(time, columns["iref"]) if t >= start]
+    return {
+        "pdn_current_na": current * 1e9,
+        "iref_low_v": min(iref),
+        "iref_high_v": max(iref),
+    }
+
+
+def drift(args, vdd):
+    figures = {}
+    periods = {}
+    for label, name in (("run", args.data), ("room", args.room)):
+        columns = waves.read_wrdata(name, needed=("time", "clk"))
+        rises = edges(columns, "clk", vdd)
+        periods[label] = measure.mean_period(rises, args.steady_from, columns["time"][-1])
+        if label == "run":
+            release = [args.release_at]
+            first = first_window_count(rises, release)
+            later = [t for t in rises if t > args.steady_from]
+            if len(later) < 9:
+                raise measure.MeasureError("fewer than nine clock edges in the repeated window")
+            repeated = (later[8] - later[0]) * REFERENCE_HZ
+            figures["first_window_count"] = first
+            figures["repeated_window_count"] = repeated
+            figures["settle_error_pct"] = abs(first - repeated) / repeated * 100
+    figures["period_run_us"] = periods["run"] * 1e6
+    figures["period_code32_us"] = periods["room"] * 1e6
+    figures["drift_pct"] = abs(periods["run"] - periods["room"]) / periods["room"] * 100
+    return figures
+
+
+CAL_VECTORS = ("time", "clk", "done", "gate") + tuple(f"trim{bit}" for bit in range(measure.TRIM_BITS))
+CDR_VECTORS = CAL_VECTORS + ("din", "data", "q", "i_vdda", "i_iref")
+BENCHES = {"cdr": cdr, "cal": cal, "drift": drift, "pdn": pdn}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of a Barsync bench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--data", required=True, help="wrdata file, relative to SIGNOFF_DIR when set")
+    parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--packet", default="tests/cases/packet64.txt")
+    parser.add_argument("--enable-at", type=float, default=10e-6)
+    parser.add_argument("--packet-at", type=float, default=1.05e-3)
+    parser.add_argument("--window", type=float, default=20e-6)
+    parser.add_argument("--room", default="drift_27.dat", help="drift: the 27 C record")
+    parser.add_argument("--release-at", type=float, default=110e-6)
+    parser.add_argument("--steady-from", type=float, default=230e-6)
+    args = parser.parse_args(argv)
+
+    if "SIGNOFF_DIR" in os.environ:
+        args.data = os.path.join(os.environ["SIGNOFF_DIR"], args.data)
+        args.room = os.path.join(os.environ["SIGNOFF_DIR"], args.room)
+    vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        parser.error("no supply: give --vdd or set SIGNOFF_VDD")
+
+    try:
+        figures = BENCHES[args.bench](args, vdd)
+    except (measure.MeasureError, waves.WaveError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

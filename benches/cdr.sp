@@ -1,0 +1,53 @@
+Barsync cdr bench
+* ==============================================================================
+* cdr.sp   enable, calibration and a 64-bit packet
+* ==============================================================================
+
+.include $ROOT/spice/ring_osc.sp
+.include $ROOT/spice/delay_block.sp
+.include $ROOT/spice/edge_detector.sp
+.include $ROOT/spice/gated_core.sp
+.include $ROOT/spice/cal_logic.sp
+.include $ROOT/spice/barsync.sp
+.include $ROOT/benches/fixtures.sp
+.include $ROOT/build/cases/din_packet64.sp
+
+* ---------------------------------------------------------------- supplies
+vdda   vdda   0 {vdd}
+vddd   vddd   0 {vdd}
+vbench vbench 0 {vdd}
+
+* ---------------------------------------------------------------- stimulus
+* clk_ref stops after 4000 cycles, at 1 ms
+venable enable_source 0 pwl(0 0 10u 0 10.02u {vdd})
+renable enable_source enable 1k
+vclock  clock_source 0 pulse(0 {vdd} 0 2n 2n 123n 250n 4000)
+rclock  clock_source clk_ref 1k
+rdin    din_source din 10k
+
+* ---------------------------------------------------------------- reference
+xref  reference vbench 0 ref_source
+viref reference iref 0
+
+* ---------------------------------------------------------------- device
+xdut din enable clk_ref iref clk data done trim0 trim1 trim2 trim3 trim4 trim5
++ vdda vddd 0 barsync
+xrx  clk data q vbench 0 receiver
+
+.tran 50n 1.75m
+
+.control
+save v(clk) v(data) v(din) v(q) v(done) v(xdut.xcore.gate) i(vdda) i(viref)
+save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+run
+
+let gate   = v(xdut.xcore.gate)
+let i_vdda = i(vdda)
+let i_iref = -i(viref)
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata cdr.dat clk data din q done gate trim0 trim1 trim2 trim3 trim4 trim5 i_vdda i_iref
+.endc
+
+.end
