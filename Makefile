@@ -12,8 +12,11 @@ BUILD      := build
 CELLS      := cs_stage sq_buf edge_xnor bias_trim
 NETLISTS   := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
+STIMULI    := $(BUILD)/cases/din_packet64.sp $(BUILD)/cases/din_calibration.sp
+COSIM      := $(BUILD)/verilator/cal_logic_cosim.so
+
 .PHONY: all netlist stimuli
-all: netlist stimuli
+all: netlist stimuli $(COSIM)
 
 stimuli: $(STIMULI)
 
@@ -30,12 +33,29 @@ $(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/xschem
 $(BUILD)/xschem:
 	mkdir -p $@
 
+# The schematics are written by their generators, and the tests compare them.
+.PHONY: schematics
+schematics:
+	for cell in $(CELLS); do python3 scripts/schematics/$$cell.py xschem/$$cell.sch; done
+
+# ---------------------------------------------------------------- calibration logic
+# vlnggen names its library after a .v source only, so the .so is renamed.
+$(COSIM): rtl/cal_logic_cosim.sv rtl/cal_logic.sv
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1 \
+	    || { tail -20 vlnggen.log; exit 1; }
+	mv $(@D)/.so $@
+
 # ---------------------------------------------------------------- bench stimuli
-STIMULI    := $(BUILD)/cases/din_packet64.sp
 
 $(BUILD)/cases/din_packet64.sp: tests/cases/packet64.txt barsync/stimulus.py
 	@mkdir -p $(@D)
 	python3 -m barsync.stimulus $< $@ --start 1.05e-3
+
+# PRBS7 data on din from 20 us to 900 us, so calibration runs under data
+$(BUILD)/cases/din_calibration.sp: tests/cases/prbs7_period.txt barsync/stimulus.py
+	@mkdir -p $(@D)
+	python3 -m barsync.stimulus $< $@ --start 20e-6 --count 88 --scale data_on
 
 # ---------------------------------------------------------------- simulation
 CONFIG     := signoff/barsync.toml

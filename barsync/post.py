@@ -110,6 +110,26 @@ def cal(args, vdd):
     return figures
 
 
+def cal_data(args, vdd):
+    quiet = waves.read_wrdata(args.data, needed=CAL_VECTORS)
+    busy = waves.read_wrdata(args.busy, needed=CAL_VECTORS)
+    quiet_figures, _, _ = calibration(quiet, vdd, args.enable_at, quiet["time"][-1])
+
+    done = edges(busy, "done", vdd)
+    if not done:
+        raise measure.MeasureError("done never rises under data")
+    code = code_at_end(busy, vdd)
+    start = max(done[0], args.data_until) + 2 * BIT_TIME
+    period = measure.mean_period(edges(busy, "clk", vdd), start, busy["time"][-1])
+    return {
+        "code_quiet": quiet_figures["trim_code"],
+        "code_data": code,
+        "code_shift": abs(code - quiet_figures["trim_code"]),
+        "done_time_us": (done[0] - args.enable_at) * 1e6,
+        "period_error_pct": measure.period_error_pct(period, BIT_TIME),
+    }
+
+
 def pdn(args, vdd):
     columns = waves.read_wrdata(args.data, needed=("time", "iref", "i_vdda", "i_iref"))
     time = columns["time"]
@@ -148,7 +168,7 @@ def drift(args, vdd):
 
 CAL_VECTORS = ("time", "clk", "done", "gate") + tuple(f"trim{bit}" for bit in range(measure.TRIM_BITS))
 CDR_VECTORS = CAL_VECTORS + ("din", "data", "q", "i_vdda", "i_iref")
-BENCHES = {"cdr": cdr, "cal": cal, "drift": drift, "pdn": pdn}
+BENCHES = {"cdr": cdr, "cal": cal, "cal_data": cal_data, "drift": drift, "pdn": pdn}
 
 
 def main(argv=None):
@@ -161,6 +181,8 @@ def main(argv=None):
     parser.add_argument("--packet-at", type=float, default=1.05e-3)
     parser.add_argument("--window", type=float, default=20e-6)
     parser.add_argument("--room", default="drift_27.dat", help="drift: the 27 C record")
+    parser.add_argument("--busy", default="cal_data.dat", help="cal_data: the record under data")
+    parser.add_argument("--data-until", type=float, default=0.9e-3)
     parser.add_argument("--release-at", type=float, default=110e-6)
     parser.add_argument("--steady-from", type=float, default=230e-6)
     args = parser.parse_args(argv)
@@ -168,6 +190,7 @@ def main(argv=None):
     if "SIGNOFF_DIR" in os.environ:
         args.data = os.path.join(os.environ["SIGNOFF_DIR"], args.data)
         args.room = os.path.join(os.environ["SIGNOFF_DIR"], args.room)
+        args.busy = os.path.join(os.environ["SIGNOFF_DIR"], args.busy)
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
         parser.error("no supply: give --vdd or set SIGNOFF_VDD")

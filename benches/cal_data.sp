@@ -1,0 +1,61 @@
+Barsync cal_data bench
+* ==============================================================================
+* cal_data.sp   calibration quiet, then under PRBS data
+* ==============================================================================
+
+.include $ROOT/spice/ring_osc.sp
+.include $ROOT/spice/delay_block.sp
+.include $ROOT/spice/edge_detector.sp
+.include $ROOT/spice/gated_core.sp
+.include $ROOT/spice/cal_logic.sp
+.include $ROOT/spice/barsync.sp
+.include $ROOT/benches/fixtures.sp
+.include $ROOT/build/cases/din_calibration.sp
+
+.param data_on=0
+
+* ---------------------------------------------------------------- supplies
+vdda   vdda   0 {vdd}
+vddd   vddd   0 {vdd}
+vbench vbench 0 {vdd}
+
+* ---------------------------------------------------------------- stimulus
+* clk_ref stops after 4000 cycles, at 1 ms
+venable enable_source 0 pwl(0 0 10u 0 10.02u {vdd})
+renable enable_source enable 1k
+vclock  clock_source 0 pulse(0 {vdd} 0 2n 2n 123n 250n 4000)
+rclock  clock_source clk_ref 1k
+rdin    din_source din 10k
+
+* ---------------------------------------------------------------- reference
+xref  reference vbench 0 ref_source
+viref reference iref 0
+
+* ---------------------------------------------------------------- device
+xdut din enable clk_ref iref clk data done trim0 trim1 trim2 trim3 trim4 trim5
++ vdda vddd 0 barsync
+xrx  clk data q vbench 0 receiver
+
+.tran 1u 1.1m
+
+.control
+save v(clk) v(done) v(xdut.xcore.gate)
+save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* quiet din
+run
+let gate = v(xdut.xcore.gate)
+wrdata cal_quiet.dat clk done gate trim0 trim1 trim2 trim3 trim4 trim5
+
+* data on din from 20 us
+alterparam data_on=1
+reset
+run
+let gate = v(xdut.xcore.gate)
+wrdata cal_data.dat clk done gate trim0 trim1 trim2 trim3 trim4 trim5
+.endc
+
+.end

@@ -1,0 +1,109 @@
+.. ==============================================================================
+.. design_review.rst   findings of the plan review and their tests
+.. ==============================================================================
+
+==========================
+Barsync design review
+==========================
+
+1 Result
+========
+
+The plan was reviewed before any circuit was designed, by reading and hand
+calculation against the specification and its locked limits. A second reading
+of the plan added case S1. Each finding is listed with its failing case, its
+severity, the fix taken, and the test or run that covers it. The last column
+says whether that test exists in the project now.
+
+The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Exists
+   * - R1
+     - The delay path inverted, so ddin was the inverse of din and gate stayed
+       low with din idle. Every count saturated and trim ended at 63.
+     - blocker
+     - sq_buf has exactly one inversion, so cs_stage followed by sq_buf gives
+       ddin in phase with din.
+     - cdr bench: gate_idle_min_frac with din idle low before the packet and
+       high after it, and bit_errors comparing every bit.
+     - yes
+   * - R2
+     - The trim range did not cover the untrimmed spread (B of 110), so the
+       code clamped at 63 with 3 to 4 % error.
+     - blocker
+     - B of 70 with the typical period near code 30, unit mirrors of at least
+       47 um² (NMOS) for the DNL budget.
+     - trim_margin and period_error at ss and ff in every CI run. The
+       remaining crossings are not run yet.
+     - partly
+   * - R3
+     - CI corners with passives crossed the wrong way cancelled the period
+       spread, so trim_margin could not fail.
+     - major
+     - ss runs with bcs passives and ff with wcs passives.
+     - The locked corners, in every CI run.
+     - yes
+   * - R4
+     - A clamped reference path drew the bench's 100 nA in power-down, and an
+       open one with an ideal source rose towards 100 V.
+     - major
+     - bias_trim opens the reference path in power-down. The bench reference
+       is a kit PMOS mirror on its own supply.
+     - pdn bench: pdn_current_na of vdda and iref together, iref_low_v and
+       iref_high_v within the rails.
+     - yes
+   * - R5
+     - The first count after enable read slow because the reference node,
+       loaded by the large unit mirrors, had not settled.
+     - major
+     - cal_logic holds osc_en low for 400 clk_ref cycles (100 us) and waits
+       64 cycles (16 us) after each trial code.
+     - cal and cdr print first_window_count. The drift bench prints the first
+       window's count beside a repeated window at the same code
+       (settle_error_pct). Over mismatch samples it is not run yet.
+     - partly
+   * - R6
+     - din toggling during calibration cleared the ring at every edge, so each
+       count read 320 and trim ended at 63.
+     - major
+     - gate = osc_en·(¬done + XNOR(din, ddin)) holds gate high until done.
+     - cal_data bench with PRBS data on din from enable.
+     - yes
+   * - R7
+     - The extracted-core rows had no configuration to run them.
+     - major
+     - gated_core gets a layout key and an analog configuration once drawn.
+     - Not built yet, listed in signoff/pending.
+     - no
+   * - R8
+     - A slow ring loses the last bit of a run earlier than the plain formula
+       says, because the ring is cleared at the din edge.
+     - minor
+     - The model times each clock edge against the clearing din edge.
+     - Not built yet (model), listed in signoff/pending.
+     - no
+   * - R9
+     - 0.25 pF per node at 140 nA gave Tck of 6.4 us.
+     - minor
+     - The node capacitance was sized by simulation for 10 us at code 30.
+     - drift bench: period_code32_us at tt, 27 °C, held to 9.7 to 10.3 us.
+     - yes
+   * - S1
+     - first_edge covered the release that starts calibration, at an untrimmed
+       code, where Tb/2 has no meaning. At ss and ff that edge lies 8 to 11 %
+       of Tb away from Tb/2, so the row could never pass.
+     - major
+     - first_edge_error_pct is taken over every gate release after done. The
+       release that starts calibration is printed on its own as
+       first_edge_cal_error_pct and gates nothing.
+     - cdr bench at every corner.
+     - yes
