@@ -39,11 +39,22 @@ schematics:
 	for cell in $(CELLS); do python3 scripts/schematics/$$cell.py xschem/$$cell.sch; done
 
 # ---------------------------------------------------------------- calibration logic
-# vlnggen names its library after a .v source only, so the .so is renamed.
-$(COSIM): rtl/cal_logic_cosim.sv rtl/cal_logic.sv
-	rm -rf $(@D) && mkdir -p $(@D)
-	cd $(@D) && ngspice vlnggen $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1 \
+# The shim of ngspice's vlnggen frees the Verilator context that the model
+# still uses, which made runs differ with the environment. A patched copy of
+# the ngspice sources is put first on the source path. vlnggen names its
+# library after a .v source only, so the .so is renamed.
+NGSPICE_SRC := /usr/local/share/ngspice/scripts/src
+SHIM        := $(BUILD)/verilator/shim
+
+$(COSIM): rtl/cal_logic_cosim.sv rtl/cal_logic.sv rtl/cosim/verilator_shim.patch
+	rm -rf $(@D) && mkdir -p $(SHIM)
+	cp -r $(NGSPICE_SRC)/. $(SHIM)/
+	patch -s -d $(SHIM) -p1 < rtl/cosim/verilator_shim.patch
+	echo 'setcs sourcepath = ( $(CURDIR)/$(SHIM) $$sourcepath )' > $(@D)/.spiceinit
+	cd $(@D) && ngspice vlnggen $(addprefix $(CURDIR)/,$(filter %.sv,$^)) > vlnggen.log 2>&1 \
 	    || { tail -20 vlnggen.log; exit 1; }
+	grep -q '$(CURDIR)/$(SHIM)/verilator_shim.cpp' $(@D)/vlnggen.log \
+	    || { echo "vlnggen did not build the patched shim"; exit 1; }
 	mv $(@D)/.so $@
 
 # ---------------------------------------------------------------- bench stimuli
@@ -89,8 +100,10 @@ pytest:
 
 signoff:
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  set -o pipefail; signoff run $$config | tee $(BUILD)/signoff-$$name.log || status=1; \
+	  tail -n 1 $(BUILD)/signoff-$$name.log > $(BUILD)/signoff/$$name/verdict.txt; \
 	done; exit $$status
 
 clean:

@@ -58,14 +58,15 @@ def calibration(columns, vdd, enable_at, window_end):
     }, done[0], rises
 
 
-def first_window_count(rises, first_release, settle=16e-6):
+def first_window_count(rises, first_release, settle=16e-6, exact=False):
     """Reference cycles of the first counted window, as the logic counts them."""
     if not first_release:
         raise measure.MeasureError("the ring is never released")
     after = [t for t in rises if t > first_release[0] + settle]
     if len(after) < 9:
         raise measure.MeasureError("fewer than nine clock edges after the first settling")
-    return round((after[8] - after[0]) * REFERENCE_HZ)
+    cycles = (after[8] - after[0]) * REFERENCE_HZ
+    return cycles if exact else round(cycles)
 
 
 def cdr(args, vdd):
@@ -92,10 +93,17 @@ def cdr(args, vdd):
     first = measure.first_edge_errors_pct(gate_up, gate_down, rises, BIT_TIME)
 
     stop = args.packet_at + len(bits) * BIT_TIME
+    idle = [(done_at + 2 * BIT_TIME, args.packet_at - 1e-6), (din_edges[-1] + 2 * BIT_TIME, time[-1])]
+    levels = {round(waves.value_at(time, columns["din"], (low + high) / 2) / vdd) for low, high in idle}
+    if levels != {0, 1}:
+        raise measure.MeasureError("din does not idle at both levels after done")
+    gate_idle = min(v for t, v in zip(time, columns["gate"]) if any(low <= t <= high for low, high in idle))
+
     figures.update({
         "bit_errors": len(errors),
         "first_edge_error_pct": measure.worst(first, "gate release after done"),
         "gate_releases": len(gate_up),
+        "gate_idle_min_frac": gate_idle / vdd,
         "delay_us": delay * 1e6,
         "active_power_uw": supply_power_uw(columns, vdd, args.packet_at, stop, ("i_vdda", "i_iref")),
     })
@@ -152,7 +160,7 @@ def drift(args, vdd):
         periods[label] = measure.mean_period(rises, args.steady_from, columns["time"][-1])
         if label == "run":
             release = [args.release_at]
-            first = first_window_count(rises, release)
+            first = first_window_count(rises, release, exact=True)
             later = [t for t in rises if t > args.steady_from]
             if len(later) < 9:
                 raise measure.MeasureError("fewer than nine clock edges in the repeated window")

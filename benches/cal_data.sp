@@ -36,7 +36,7 @@ xdut din enable clk_ref iref clk data done trim0 trim1 trim2 trim3 trim4 trim5
 + vdda vddd 0 barsync
 xrx  clk data q vbench 0 receiver
 
-.tran 1u 1.1m
+.tran 1u 1.1m 0 100n
 
 .control
 save v(clk) v(done) v(xdut.xcore.gate)

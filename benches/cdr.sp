@@ -34,7 +34,7 @@ xdut din enable clk_ref iref clk data done trim0 trim1 trim2 trim3 trim4 trim5
 + vdda vddd 0 barsync
 xrx  clk data q vbench 0 receiver
 
-.tran 1u 1.75m
+.tran 1u 1.75m 0 100n
 
 .control
 save v(clk) v(data) v(din) v(q) v(done) v(xdut.xcore.gate) i(vdda) i(viref)
