@@ -41,7 +41,7 @@ xcore din enable osc_en done vbp vbn clk ddin vdda 0 gated_core
 xrx     clk ddin q vbench 0 receiver
 xsense  clk_sense clk vbench 0 sg13g2_buf_1
 
-.tran 1u 330u 0 100n
+.tran 1u 400u 0 100n
 
 .control
 save v(clk)

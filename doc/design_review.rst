@@ -33,8 +33,8 @@ The findings are listed in the following table.
      - blocker
      - sq_buf has exactly one inversion, so cs_stage followed by sq_buf gives
        ddin in phase with din.
-     - cdr bench: gate_idle_min_frac with din idle low before the packet and
-       high after it, and bit_errors comparing every bit.
+     - cdr bench: row gate_idle holds gate_idle_min_frac (din idle low before
+       the packet and high after it) to 0.9, and bit_errors compares every bit.
      - yes
    * - R2
      - The trim range did not cover the untrimmed spread (B of 110), so the
@@ -65,18 +65,21 @@ The findings are listed in the following table.
      - The first count after enable read slow because the reference node,
        loaded by the large unit mirrors, had not settled.
      - major
-     - cal_logic holds osc_en low for 400 clk_ref cycles (100 us) and waits
-       64 cycles (16 us) after each trial code.
+     - cal_logic holds osc_en low for 400 clk_ref cycles (100 µs) and waits
+       64 cycles (16 µs) after each trial code.
      - cal and cdr print first_window_count. The drift bench prints the first
-       window's count beside a repeated window at the same code
-       (settle_error_pct). Over mismatch samples it is not run yet.
-     - partly
+       window's count beside a repeated window at the same code, and the
+       rows bias_settling (tt, ss, ff) and bias_settling_mismatch (10
+       samples) hold settle_error_pct to 0.1 %.
+     - yes
    * - R6
      - din toggling during calibration cleared the ring at every edge, so each
        count read 320 and trim ended at 63.
      - major
      - gate = osc_en·(¬done + XNOR(din, ddin)) holds gate high until done.
-     - cal_data bench with PRBS data on din from enable.
+     - cal_data bench with PRBS data on din from 20 µs to 900 µs: rows
+       calibration_under_data (code within one of the quiet run) and
+       period_error_under_data (1.5 %), at tt.
      - yes
    * - R7
      - The extracted-core rows had no configuration to run them.
@@ -92,10 +95,11 @@ The findings are listed in the following table.
      - Not built yet (model), listed in signoff/pending.
      - no
    * - R9
-     - 0.25 pF per node at 140 nA gave Tck of 6.4 us.
+     - 0.25 pF per node at 140 nA gave Tck of 6.4 µs.
      - minor
-     - The node capacitance was sized by simulation for 10 us at code 30.
-     - drift bench: period_code32_us at tt, 27 °C, held to 9.7 to 10.3 us.
+     - The node capacitance was sized by simulation for 10 µs at code 30.
+     - drift bench: row untrimmed_period holds period_code32_us at tt, 27 °C,
+       to 9.7 to 10.3 µs.
      - yes
    * - S1
      - first_edge covered the release that starts calibration, at an untrimmed

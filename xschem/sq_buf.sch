@@ -27,58 +27,50 @@ C {devices/lab_pin.sym} -20 -220 0 0 {name=l6 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l7 sig_type=std_logic lab=psource}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {minimum PMOS, leaks little in power-down} 60 -235 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MNI1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -130 0 1 {name=l9 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} -20 -100 0 0 {name=l10 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 20 -70 0 1 {name=l11 sig_type=std_logic lab=stack1}
-C {devices/lab_pin.sym} 20 -100 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l13 sig_type=std_logic lab=stack1}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l15 sig_type=std_logic lab=stack2}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNI3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 70 0 1 {name=l17 sig_type=std_logic lab=stack2}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l18 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l19 sig_type=std_logic lab=nsource}
-C {devices/lab_pin.sym} 20 100 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {three minimum NMOS in series put the switch point near 0.5 V,} 60 -15 0 0 0.2 0.2 {}
-T {where the first clk edge after release lands at Tck/2 at tt, ss and ff} 60 5 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI l=0.39u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l11 sig_type=std_logic lab=nsource}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {three times minimum length puts the switch point near 0.5 V,} 60 -15 0 0 0.2 0.2 {}
+T {where the first clk edge after release lands at Tck/2} 60 5 0 0 0.2 0.2 {}
+T {One long device replaces a stack of three, whose inner nodes floated} 60 45 0 0 0.2 0.2 {}
+T {while the input was low and stopped transient runs.} 60 65 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNL l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l21 sig_type=std_logic lab=nsource}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l22 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l13 sig_type=std_logic lab=nsource}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l14 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {4 x I_osc, stronger than MPL to keep out off mid-rail while both inputs conduct} 60 185 0 0 0.2 0.2 {}
 T {power-down hold} 400 -450 0 0 0.3 0.3 {}
 T {in must be high while en is low} 400 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -320 0 0 {name=MPH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 -290 0 1 {name=l25 sig_type=std_logic lab=psource}
-C {devices/lab_pin.sym} 480 -320 0 0 {name=l26 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 520 -350 0 1 {name=l27 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 520 -320 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 520 -290 0 1 {name=l17 sig_type=std_logic lab=psource}
+C {devices/lab_pin.sym} 480 -320 0 0 {name=l18 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 520 -350 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 520 -320 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -200 0 0 {name=MNH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 -230 0 1 {name=l29 sig_type=std_logic lab=nsource}
-C {devices/lab_pin.sym} 480 -200 0 0 {name=l30 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 520 -170 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 -200 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 -230 0 1 {name=l21 sig_type=std_logic lab=nsource}
+C {devices/lab_pin.sym} 480 -200 0 0 {name=l22 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 520 -170 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 -200 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -80 0 0 {name=MNO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 -110 0 1 {name=l33 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 480 -80 0 0 {name=l34 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 520 -50 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 -80 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 -110 0 1 {name=l25 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 480 -80 0 0 {name=l26 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 520 -50 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 -80 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -320 0 0 {name=MPE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -290 0 1 {name=l37 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 780 -320 0 0 {name=l38 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 820 -350 0 1 {name=l39 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 820 -320 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 -290 0 1 {name=l29 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 780 -320 0 0 {name=l30 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 820 -350 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 -320 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MNE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -230 0 1 {name=l41 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 780 -200 0 0 {name=l42 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 820 -170 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 -200 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 -230 0 1 {name=l33 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=l34 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 820 -170 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 -200 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 800 100 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 800 70 0 1 {name=l45 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 800 130 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 70 0 1 {name=l37 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 800 130 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {estimated wire load of out} 840 85 0 0 0.2 0.2 {}
 T {generated by scripts/schematics/sq_buf.py, edit the generator} -440 -470 0 0 0.2 0.2 {}
