@@ -69,7 +69,7 @@ $(BUILD)/cases/din_calibration.sp: tests/cases/prbs7_period.txt barsync/stimulus
 	python3 -m barsync.stimulus $< $@ --start 20e-6 --count 88 --scale data_on
 
 # ---------------------------------------------------------------- simulation
-CONFIG     := signoff/barsync.toml
+CONFIG     := benches/whole_circuit.toml
 CORNERS    := tt ss ff
 CORNER     ?= tt
 VDD        ?=
@@ -82,7 +82,7 @@ typ: all
 	@grep -E '($(FIGURES))' $(BUILD)/typ.log || { echo "make typ: no figures printed"; exit 1; }
 
 cal: all check-condition
-	signoff sim $(CONFIG) cal --corner $(CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
+	signoff sim $(CONFIG) cal --samples 0 --corner $(CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
 check-condition:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \

@@ -43,28 +43,69 @@ Cause: not found. gmin, abstol, maxord = 2 and a 5 fF load on vbn did not help.
 Fix: the simulator option cshunt = 1e-15 (1 fF from every node to ground),
 which lengthens Tck by about 0.4 % at tt.
 
-1.3 Timestep too small in sign-off runs only
---------------------------------------------
+1.3 Timestep too small once the ring runs
+-----------------------------------------
 
-Failure: the drift bench at tt and -40 °C stopped with "timestep too small"
-(trouble at node t0 or t3, in 8 of 10 mismatch samples too), and the cdr bench
-at tt stopped at 406.8 µs. The same decks ran through when started by hand.
+Failure: the drift bench stopped with "timestep too small" a few hundred
+microseconds after the ring was released (trouble reported at t0, t3, enable
+or din, whichever bench-driven node came first), in 8 of 10 mismatch samples
+too. The cdr and cal benches stopped the same way between 350 µs and 1.05 ms.
+Decks that failed under the sign-off command often ran through by hand.
 
-Cause: two separate ones. The sign-off command sets OMP_NUM_THREADS = 1, and
-with it the drift deck failed by hand as well, so the Gear integration at
-reltol = 1e-3 was only marginally convergent on the trim switch gates, and the
-order in which device currents are summed decided the outcome. The Verilator
-shim of ngspice's vlnggen frees the VerilatedContext at the end of its set-up
-call while the model keeps using it, so the calibration logic ran on freed
-memory, and its behaviour could change with the size of the environment.
+Cause: sq_buf had three minimum NMOS in series at its input. While the input
+was low their two inner nodes had no path but subthreshold leakage, so the
+Newton iteration on them was close to singular, and the outcome changed with
+the integration method and even with OMP_NUM_THREADS (the sign-off command
+sets it to 1, and with it the drift deck failed by hand as well). A separate
+defect made the d_cosim runs depend on their environment: the Verilator shim
+of ngspice's vlnggen frees the VerilatedContext at the end of its set-up call
+while the model keeps using it.
 
-Fix: the benches use trapezoidal integration (method = trap, reltol = 1e-3,
-maximum step 100 ns), which ran the failing drift case in 20 s instead of
-37 s and the first 420 µs of the cdr bench in 438 s without a failure. The
-shim is rebuilt from a copy of the ngspice sources with the context kept
-alive (rtl/cosim/verilator_shim.patch).
+Fix: the stack is one NMOS of three times minimum length (w = 0.15 µm,
+l = 0.39 µm), which keeps the switch point near 0.5 V and has no inner node.
+The benches use trapezoidal integration (method = trap, reltol = 1e-3,
+maximum step 100 ns). With both, the drift bench ran at tt (-40, 27 and
+85 °C), ss and ff without a failure, where Gear integration still failed
+once. The shim is rebuilt from a copy of the ngspice sources with the context
+kept alive (rtl/cosim/verilator_shim.patch).
 
-1.4 CPU time of the d_cosim benches
+Attempts that did not cure it, each on the drift bench in the sign-off
+command: Gear at reltol = 1e-3, 3e-4 and 1e-4 (1e-4 passed one case only),
+backward Euler (maxord = 1), no cshunt, gmin = 1e-14, kit buffers in place of
+the 1 kOhm trim drivers, and hysteresis on the adc_bridge thresholds of
+cal_logic (cdr bench).
+
+1.4 Whole-circuit transients stop at d_cosim events (open)
+---------------------------------------------------------
+
+Failure: with the fixes of 1.3, the cdr, cal and cal_data benches still stop
+with "timestep too small; cause unrecorded" under the sign-off command, at
+times that change from run to run of the same deck in another environment.
+The cdr bench stopped at 1.41 ms at tt, 356 µs at ss and 322 µs at ff, and
+cal_data at 282 µs. At ss and ff the stop came exactly as the ring clock
+crossed mid-supply, which is where the input buffer of cal_logic switches and
+hands an event to d_cosim. The cal bench at tt ran through once (code 30, done
+724 µs after enable, period error 0.42 %).
+
+Cause: not found. "cause unrecorded" means that no analog node or device was
+blamed, which points at the event side. d_cosim declares its model
+irreversible, runs it only after each accepted step and cuts the step back
+when the model answers in the past. With irreversible = 0 the run went
+through but d_cosim never ran the model, so every logic output stayed at
+zero.
+
+Attempts, each on the cdr bench under the sign-off command: hysteresis on the
+input bridges (stopped at 629 µs, tt), 20 fF on the buffer outputs that feed
+the bridges (162 µs, ss), the bridge on the slow ring clock ahead of the
+buffer (722 µs, ss), the ngspice default trtol of 1 for XSPICE decks
+(178 µs, tt), and Gear integration at reltol = 1e-3 without cshunt (353 µs,
+tt, before the sq_buf change).
+
+Status: the whole-circuit benches are kept in benches/whole_circuit.toml and
+run by make typ and make cal. Their rows stand in signoff/pending until the
+runs are reliable.
+
+1.5 CPU time of the d_cosim benches
 -----------------------------------
 
 Failure: the first cdr run at tt had not finished after 20 minutes of CPU.
@@ -77,9 +118,10 @@ dominate the run. Without clk_ref edges the same 60 µs took 15 s instead of
 
 Fix: set xtrtol = 7 in the start-up of every run and reltol = 1e-3 (the
 ngspice default). On the drift bench at tt, reltol = 1e-3 gave Tck = 9.7770 µs
-against 9.7775 µs with 1e-4.
+against 9.7775 µs with 1e-4. The CPU time is still well above the plan, and
+is listed in section 2.
 
-1.5 Verilator library named from .v files only
+1.6 Verilator library named from .v files only
 ----------------------------------------------
 
 Failure: vlnggen wrote its library as ".so" for SystemVerilog sources.
@@ -89,7 +131,7 @@ Cause: the script takes the output name from the first argument that ends in
 
 Fix: the Makefile renames the library to cal_logic_cosim.so.
 
-1.6 One cal_logic per deck
+1.7 One cal_logic per deck
 --------------------------
 
 Failure: two cal_logic instances in one deck crashed ngspice, or lost output

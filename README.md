@@ -38,7 +38,7 @@ The sources are arranged as follows.
 | xschem/ | leaf cells cs_stage, sq_buf, edge_xnor, bias_trim (written by scripts/schematics/) |
 | spice/ | hand-written assembly: ring_osc, delay_block, edge_detector, gated_core, cal_logic (d_cosim), barsync |
 | rtl/ | cal_logic in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice testbenches cdr, cal, cal_data, drift, pdn and their fixtures |
+| benches/ | ngspice testbenches cdr, cal, cal_data, drift, pdn, their fixtures, and whole_circuit.toml for the whole-circuit runs |
 | barsync/ | measurement code of the benches (Python) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | pytest tests, and test inputs in tests/cases/ |
@@ -71,3 +71,5 @@ The other targets are listed in the following table.
 ## 4 Sign-off
 
 The project needs the `signoff` command of this machine. It runs the benches at the corners of signoff/barsync.limits.toml, a copy of the locked limits, and judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints, so the IP is not signed off while a row stands there.
+
+The whole-circuit benches (cdr, cal, cal_data) are not part of signoff/barsync.toml yet. Their transients stop with "timestep too small" at random d_cosim events under the sign-off command (doc/design_notes.rst, section 1.4), so they are run through benches/whole_circuit.toml by `make typ` and `make cal`, and every row that rests on them is listed in signoff/pending. A run of `make typ` can therefore stop before it prints its figures.
