@@ -142,3 +142,45 @@ Cause: the vlnggen shim keeps its output history in one static array.
 Fix: every bench has one cal_logic. The run with data on din during
 calibration repeats the transient in the same deck (alterparam, reset, run),
 which gave the same code and done time as a separate run.
+
+2 Calibration codes and CPU time
+================================
+
+The cal bench at tt (nominal, signoff sim, trapezoidal integration) found
+code 30 with done 724 µs after enable and a period error of 0.42 %. The codes
+at ss and ff are not known yet, because the cdr runs at those corners stopped
+during calibration (section 1.4). The drift bench puts the code-32 period at
+8.28 µs at ss and 11.49 µs at ff against 9.77 µs at tt, so calibration is
+expected to move the code down at ss and up at ff.
+
+The CPU time of each bench against the plan is given in the following table.
+The times were read from process snapshots while up to eight runs shared the
+eight cores, so they are approximate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated
+     - Plan
+     - Measured
+   * - cdr
+     - 1.75 ms
+     - 8 min
+     - over 20 min, no full run yet
+   * - cal
+     - 1.1 ms
+     - 5 min
+     - about 12 min at tt
+   * - cal_data
+     - two runs of 1.1 ms
+     - none
+     - no full run yet
+   * - drift
+     - two runs of 400 µs
+     - 1 min
+     - under 1 min
+   * - pdn
+     - 100 µs
+     - 1 min
+     - under 0.5 min

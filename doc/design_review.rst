@@ -35,22 +35,23 @@ The findings are listed in the following table.
        ddin in phase with din.
      - cdr bench: row gate_idle holds gate_idle_min_frac (din idle low before
        the packet and high after it) to 0.9, and bit_errors compares every bit.
-     - yes
+     - written, run outside CI (section 1.4 of the design notes)
    * - R2
      - The trim range did not cover the untrimmed spread (B of 110), so the
        code clamped at 63 with 3 to 4 % error.
      - blocker
      - B of 70 with the typical period near code 30, unit mirrors of at least
        47 um² (NMOS) for the DNL budget.
-     - trim_margin and period_error at ss and ff in every CI run. The
+     - trim_margin and period_error at ss and ff (cdr bench). The drift bench
+       in CI gives the code-32 period at ss (8.28 µs) and ff (11.49 µs). The
        remaining crossings are not run yet.
-     - partly
+     - partly, cdr outside CI
    * - R3
      - CI corners with passives crossed the wrong way cancelled the period
        spread, so trim_margin could not fail.
      - major
      - ss runs with bcs passives and ff with wcs passives.
-     - The locked corners, in every CI run.
+     - The locked corners, in every CI run (drift and pdn benches).
      - yes
    * - R4
      - A clamped reference path drew the bench's 100 nA in power-down, and an
@@ -80,7 +81,7 @@ The findings are listed in the following table.
      - cal_data bench with PRBS data on din from 20 µs to 900 µs: rows
        calibration_under_data (code within one of the quiet run) and
        period_error_under_data (1.5 %), at tt.
-     - yes
+     - written, run outside CI
    * - R7
      - The extracted-core rows had no configuration to run them.
      - major
@@ -110,4 +111,4 @@ The findings are listed in the following table.
        release that starts calibration is printed on its own as
        first_edge_cal_error_pct and gates nothing.
      - cdr bench at every corner.
-     - yes
+     - written, run outside CI
