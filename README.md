@@ -78,6 +78,8 @@ Its verdict line was `SIGNOFF OPEN barsync (not signed off): 1 passed; open: spe
 
 <!-- end of results -->
 
+Outside CI, `signoff sim` of the cal bench at tt (nominal sample, the same deck that benches/whole_circuit.toml now names) ran the whole circuit through calibration once: code 30, done 724 µs after enable and a period error after trim of 0.42 % (schematic). The cdr and cal runs at ss and ff, the cdr run at tt and the cal_data run stopped before their figures (doc/design_notes.rst, section 1.4), so the rows that rest on them are not measured.
+
 ## 3 Use
 
 Two commands set up and test the IP on a fresh machine of this kind (IHP PDK in $PDK_ROOT, ngspice 45, xschem, Verilator and `signoff` installed):
