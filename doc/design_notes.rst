@@ -105,7 +105,25 @@ Status: the whole-circuit benches are kept in benches/whole_circuit.toml and
 run by make typ and make cal. Their rows stand in signoff/pending until the
 runs are reliable.
 
-1.5 CPU time of the d_cosim benches
+1.5 Receiver flip-flop misses clock edges (open)
+------------------------------------------------
+
+Failure: the record that the cdr bench at tt (make typ) wrote before it
+stopped at 1.41 ms holds the calibration (code 30, done 724 µs after enable,
+period error 0.42 %) and the first 35 bits of the packet. The first clock
+edge after each of the 17 gate releases lies within 1.42 % of Tb/2 of its
+release, and every clock edge falls inside its bit with data at the right
+level, but the receiver flip-flop kept its old output at the edges of bits
+6, 7 and 32, so three bits count as errors.
+
+Cause: not found. The clk edge from sq_buf is current-limited and takes about
+100 ns, far slower than the kit flip-flop is characterised for, and the
+trapezoidal integration at trtol = 7 with a 100 ns maximum step resolves the
+flip-flop's inner nodes coarsely. Either can make a flip-flop miss an edge.
+A buffered clock output or a tighter step on the receiver would separate the
+two.
+
+1.6 CPU time of the d_cosim benches
 -----------------------------------
 
 Failure: the first cdr run at tt had not finished after 20 minutes of CPU.
@@ -121,7 +139,7 @@ ngspice default). On the drift bench at tt, reltol = 1e-3 gave Tck = 9.7770 µs
 against 9.7775 µs with 1e-4. The CPU time is still well above the plan, and
 is listed in section 2.
 
-1.6 Verilator library named from .v files only
+1.7 Verilator library named from .v files only
 ----------------------------------------------
 
 Failure: vlnggen wrote its library as ".so" for SystemVerilog sources.
@@ -131,7 +149,7 @@ Cause: the script takes the output name from the first argument that ends in
 
 Fix: the Makefile renames the library to cal_logic_cosim.so.
 
-1.7 One cal_logic per deck
+1.8 One cal_logic per deck
 --------------------------
 
 Failure: two cal_logic instances in one deck crashed ngspice, or lost output
@@ -147,7 +165,8 @@ which gave the same code and done time as a separate run.
 ================================
 
 The cal bench at tt (nominal, signoff sim, trapezoidal integration) found
-code 30 with done 724 µs after enable and a period error of 0.42 %. The codes
+code 30 with done 724 µs after enable and a period error of 0.42 %, and the
+cdr bench at tt found the same before it stopped. The codes
 at ss and ff are not known yet, because the cdr runs at those corners stopped
 during calibration (section 1.4). The drift bench puts the code-32 period at
 8.28 µs at ss and 11.49 µs at ff against 9.77 µs at tt, so calibration is
@@ -167,7 +186,7 @@ eight cores, so they are approximate.
    * - cdr
      - 1.75 ms
      - 8 min
-     - over 20 min, no full run yet
+     - about 13 min for the first 1.41 ms at tt, where the run stopped
    * - cal
      - 1.1 ms
      - 5 min

@@ -78,7 +78,7 @@ Its verdict line was `SIGNOFF OPEN barsync (not signed off): 1 passed; open: spe
 
 <!-- end of results -->
 
-Outside CI, `signoff sim` of the cal bench at tt (nominal sample, the same deck that benches/whole_circuit.toml now names) ran the whole circuit through calibration once: code 30, done 724 µs after enable and a period error after trim of 0.42 % (schematic). The cdr and cal runs at ss and ff, the cdr run at tt and the cal_data run stopped before their figures (doc/design_notes.rst, section 1.4), so the rows that rest on them are not measured.
+Outside CI, `signoff sim` of the cal bench at tt (nominal sample, the same deck that benches/whole_circuit.toml now names) ran the whole circuit through calibration once: code 30, done 724 µs after enable and a period error after trim of 0.42 % (schematic). The cdr and cal runs at ss and ff, the cdr run at tt and the cal_data run stopped before their figures (Barsync design notes, sections 1.4 and 1.5), so the rows that rest on them are not measured.
 
 ## 3 Use
 
@@ -103,4 +103,4 @@ The other targets are listed in the following table.
 
 The project needs the `signoff` command of this machine. It runs the benches at the corners of signoff/barsync.limits.toml, a copy of the locked limits, and judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints, so the IP is not signed off while a row stands there.
 
-The whole-circuit benches (cdr, cal, cal_data) are not part of signoff/barsync.toml yet. Their transients stop with "timestep too small" at random d_cosim events under the sign-off command (doc/design_notes.rst, section 1.4), so they are run through benches/whole_circuit.toml by `make typ` and `make cal`, and every row that rests on them is listed in signoff/pending. A run of `make typ` can therefore stop before it prints its figures.
+The whole-circuit benches (cdr, cal, cal_data) are not part of signoff/barsync.toml yet. Their transients stop with "timestep too small" at d_cosim events under the sign-off command, at times that change with the environment of the run (Barsync design notes, section 1.4), so they are run through benches/whole_circuit.toml by `make typ` and `make cal`, and every row that rests on them is listed in signoff/pending. A run of `make typ` can therefore stop before it prints its figures.
