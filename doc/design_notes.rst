@@ -101,6 +101,15 @@ buffer (722 µs, ss), the ngspice default trtol of 1 for XSPICE decks
 (178 µs, tt), and Gear integration at reltol = 1e-3 without cshunt (353 µs,
 tt, before the sq_buf change).
 
+A probe of the cal bench at ss with the receiver flip-flop taken off clk went
+through 1.1 ms: code 18, done 687.5 µs after enable, period error 0.42 %, and
+the first edge after the release that starts calibration 7.6 % of Tb from
+Tb/2, as case S1 of the design review predicts. Probes with 10 ns edges on the
+dac bridges or a d_cosim delay of 10 ps also passed the point where the plain
+deck stops. Each of them changes the run, so none of them proves a cure, but
+together with section 1.5 they point at the slow clk edge into the kit
+flip-flop.
+
 Status: the whole-circuit benches are kept in benches/whole_circuit.toml and
 run by make typ and make cal. Their rows stand in signoff/pending until the
 runs are reliable.
@@ -166,9 +175,10 @@ which gave the same code and done time as a separate run.
 
 The cal bench at tt (nominal, signoff sim, trapezoidal integration) found
 code 30 with done 724 µs after enable and a period error of 0.42 %, and the
-cdr bench at tt found the same before it stopped. The codes
-at ss and ff are not known yet, because the cdr runs at those corners stopped
-during calibration (section 1.4). The drift bench puts the code-32 period at
+cdr bench at tt found the same before it stopped. At ss the
+cdr and cal runs stopped during calibration (section 1.4), and the probe
+without the receiver flip-flop found code 18 (4 codes is the margin the
+specification asks for). The code at ff is not known yet. The drift bench puts the code-32 period at
 8.28 µs at ss and 11.49 µs at ff against 9.77 µs at tt, so calibration is
 expected to move the code down at ss and up at ff.
 
