@@ -107,8 +107,10 @@ the first edge after the release that starts calibration 7.6 % of Tb from
 Tb/2, as case S1 of the design review predicts. Probes with 10 ns edges on the
 dac bridges or a d_cosim delay of 10 ps also passed the point where the plain
 deck stops. Each of them changes the run, so none of them proves a cure, but
-together with section 1.5 they point at the slow clk edge into the kit
-flip-flop.
+together with section 1.5 they pointed at the slow clk edge into the kit
+flip-flop. A further probe with a kit buffer (sg13g2_buf_1) between sq_buf
+and clk did not cure it: the cdr bench still stopped at 1.10 ms at tt and
+1.13 ms at ss, during the packet.
 
 Status: the whole-circuit benches are kept in benches/whole_circuit.toml and
 run by make typ and make cal. Their rows stand in signoff/pending until the
@@ -178,7 +180,10 @@ code 30 with done 724 µs after enable and a period error of 0.42 %, and the
 cdr bench at tt found the same before it stopped. At ss the
 cdr and cal runs stopped during calibration (section 1.4), and the probe
 without the receiver flip-flop found code 18 (4 codes is the margin the
-specification asks for). The code at ff is not known yet. The drift bench puts the code-32 period at
+specification asks for). At ff the cal probe with the buffered clock found
+code 59, a margin of exactly 4 codes, with a period error of 0.19 % and done
+732.5 µs after enable. The trim range is therefore just wide enough at ff,
+before mismatch, and the crossings outside CI are likely to exceed it. The drift bench puts the code-32 period at
 8.28 µs at ss and 11.49 µs at ff against 9.77 µs at tt, so calibration is
 expected to move the code down at ss and up at ff.
 
