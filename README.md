@@ -78,7 +78,7 @@ Its verdict line was `SIGNOFF OPEN barsync (not signed off): 1 passed; open: spe
 
 <!-- end of results -->
 
-Outside CI, `signoff sim` of the cal bench at tt (nominal sample, the same deck that benches/whole_circuit.toml now names) ran the whole circuit through calibration once: code 30, done 724 µs after enable and a period error after trim of 0.42 % (schematic). The cdr and cal runs at ss and ff, the cdr run at tt and the cal_data run stopped before their figures (Barsync design notes, sections 1.4 and 1.5), so the rows that rest on them are not measured.
+Outside CI, `signoff sim` of the cal bench at tt (nominal sample, the same deck that benches/whole_circuit.toml now names) ran the whole circuit through calibration once: code 30, done 724 µs after enable and a period error after trim of 0.42 % (schematic). The cdr runs at tt, ss and ff, the cal run at ss and the cal_data run at tt stopped before their figures (Barsync design notes, sections 1.4 and 1.5), so the rows that rest on them are not measured.
 
 ## 3 Use
 
