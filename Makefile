@@ -23,6 +23,8 @@ stimuli: $(STIMULI)
 netlist: $(NETLISTS)
 
 # Serialised on purpose: many xschem runs started together can cut a netlist short.
+.NOTPARALLEL: netlist
+
 $(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/xschem
 	@mkdir -p $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \

@@ -192,7 +192,7 @@ def main(argv=None):
     parser.add_argument("--busy", default="cal_data.dat", help="cal_data: the record under data")
     parser.add_argument("--data-until", type=float, default=0.9e-3)
     parser.add_argument("--release-at", type=float, default=110e-6)
-    parser.add_argument("--steady-from", type=float, default=230e-6)
+    parser.add_argument("--steady-from", type=float, default=250e-6)
     args = parser.parse_args(argv)
 
     if "SIGNOFF_DIR" in os.environ:
