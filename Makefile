@@ -35,11 +35,6 @@ $(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/xschem
 $(BUILD)/xschem:
 	mkdir -p $@
 
-# The schematics are written by their generators, and the tests compare them.
-.PHONY: schematics
-schematics:
-	for cell in $(CELLS); do python3 scripts/schematics/$$cell.py xschem/$$cell.sch; done
-
 # ---------------------------------------------------------------- calibration logic
 # The shim of ngspice's vlnggen frees the Verilator context that the model
 # still uses, which made runs differ with the environment. A patched copy of
@@ -71,7 +66,7 @@ $(BUILD)/cases/din_calibration.sp: tests/cases/prbs7_period.txt barsync/stimulus
 	python3 -m barsync.stimulus $< $@ --start 20e-6 --count 88 --scale data_on
 
 # ---------------------------------------------------------------- simulation
-CONFIG     := benches/whole_circuit.toml
+CONFIG     := signoff/barsync.toml
 CORNERS    := tt ss ff
 CORNER     ?= tt
 VDD        ?=

@@ -4,6 +4,8 @@
 
 import bisect
 
+from barsync import waves
+
 TRIM_BITS = 6
 
 
@@ -92,3 +94,61 @@ def worst(values, what):
     if not values:
         raise MeasureError(f"no {what} to judge")
     return max(values)
+
+
+# ---------------------------------------------------------------- flip-flop
+def wrong_samples(expected, taken):
+    """Clock edges whose output level differs from the input level at the edge."""
+    if len(expected) != len(taken):
+        raise MeasureError("every clock edge needs its sample")
+    if not expected:
+        raise MeasureError("no clock edges to judge")
+    return sum(1 for want, got in zip(expected, taken) if want != got)
+
+
+def stray_changes(rises, changes, window, lead=0.0):
+    """Output changes that no rising clock edge accounts for.
+
+    An edge accounts for one change from lead before it to window after it.
+    A second change in the same span is stray, so a glitch that settles back
+    before the sample is still counted.
+    """
+    if any(later <= earlier for earlier, later in zip(rises, rises[1:])):
+        raise MeasureError("clock edges are not in order")
+    if any(later < earlier for earlier, later in zip(changes, changes[1:])):
+        raise MeasureError("output changes are not in order")
+    if window < 0 or lead < 0:
+        raise MeasureError("the window must not be negative")
+    used = set()
+    stray = 0
+    for change in changes:
+        edge = bisect.bisect_right(rises, change + lead) - 1
+        if edge >= 0 and change <= rises[edge] + window and edge not in used:
+            used.add(edge)
+        else:
+            stray += 1
+    return stray
+
+
+# ---------------------------------------------------------------- edges
+def transition_times(time, values, vdd, low=0.1, high=0.9):
+    """low-to-high share transition time of every edge that crosses vdd/2.
+
+    A rising edge runs from its last crossing of low * vdd before the mid
+    crossing to its first crossing of high * vdd after it, a falling edge the
+    other way round. An edge that never reaches its end level is an error, so
+    a runt pulse cannot pass as a fast edge.
+    """
+    found = []
+    for rising in (True, False):
+        start = waves.crossings(time, values, (low if rising else high) * vdd, rising)
+        end = waves.crossings(time, values, (high if rising else low) * vdd, rising)
+        for middle in waves.crossings(time, values, vdd / 2, rising):
+            before = bisect.bisect_right(start, middle) - 1
+            after = bisect.bisect_left(end, middle)
+            if before < 0 or after == len(end):
+                raise MeasureError(f"the edge at {middle:g} s does not run from rail to rail")
+            found.append(end[after] - start[before])
+    if not found:
+        raise MeasureError("no edges to judge")
+    return found

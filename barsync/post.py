@@ -11,6 +11,18 @@ from barsync import measure, waves
 BIT_TIME = 10e-6
 REFERENCE_HZ = 4e6
 SAMPLE_DELAY = 0.5e-6
+FLOP_SAMPLE_DELAY = 1e-6
+
+# q may move from 10 ns before to 20 ns after a rising clk crossing at vdd/2.
+# At ss the clk-to-q from that crossing was 0.8 ns with 2 ns edges and 5 ns
+# with 240 ns edges, and the lead admits a clock inverter tripping 45 mV low.
+FLOP_LEAD = 10e-9
+FLOP_WINDOW = 20e-9
+
+# In the whole circuit clk edges are held to 5 ns, so q may lead the clk
+# crossing by half an edge at most. A latch that flipped 8 ns early under a
+# coarse step (Barsync design notes, section 1.11) is caught.
+RECEIVER_LEAD = 2.5e-9
 
 
 def load_bits(path):
@@ -99,8 +111,14 @@ def cdr(args, vdd):
         raise measure.MeasureError("din does not idle at both levels after done")
     gate_idle = min(v for t, v in zip(time, columns["gate"]) if any(low <= t <= high for low, high in idle))
 
+    q_changes = sorted(edges(columns, "q", vdd) + edges(columns, "q", vdd, rising=False))
+    q_changes = [t for t in q_changes if t > rises[0] + FLOP_WINDOW]
+
     figures.update({
         "bit_errors": len(errors),
+        "q_stray_changes": measure.stray_changes(rises, q_changes, FLOP_WINDOW, RECEIVER_LEAD),
+        "clk_edge_ns": max(measure.transition_times(time, columns["clk"], vdd)) * 1e9,
+        "ddin_edge_ns": max(measure.transition_times(time, columns["data"], vdd)) * 1e9,
         "first_edge_error_pct": measure.worst(first, "gate release after done"),
         "gate_releases": len(gate_up),
         "gate_idle_min_frac": gate_idle / vdd,
@@ -174,9 +192,48 @@ def drift(args, vdd):
     return figures
 
 
+def logic_level(value, vdd):
+    if value < 0.2 * vdd:
+        return 0
+    if value > 0.8 * vdd:
+        return 1
+    return None
+
+
+def flop(args, vdd):
+    figures = {}
+    for label, name in (("slow", args.data), ("sharp", args.sharp)):
+        columns = waves.read_wrdata(name, needed=("time", "clk", "d", "q"))
+        time = columns["time"]
+        rises = edges(columns, "clk", vdd)
+        if len(rises) != args.clock_edges:
+            raise measure.MeasureError(f"{name}: {len(rises)} rising clk edges, expected {args.clock_edges}")
+
+        expected = []
+        taken = []
+        for index, rise in enumerate(rises):
+            read_at = rise + FLOP_SAMPLE_DELAY
+            if index + 1 < len(rises) and read_at >= rises[index + 1]:
+                raise measure.MeasureError(f"{name}: clk edges at {rise:g} s come too close to read q")
+            level = logic_level(waves.value_at(time, columns["d"], rise), vdd)
+            if level is None:
+                raise measure.MeasureError(f"{name}: d is no logic level at the clk edge at {rise:g} s")
+            expected.append(level)
+            taken.append(logic_level(waves.value_at(time, columns["q"], read_at), vdd))
+
+        # The operating point leaves the slave latch near its metastable point,
+        # so q is judged only once the first rising edge has loaded it.
+        changes = sorted(edges(columns, "q", vdd) + edges(columns, "q", vdd, rising=False))
+        changes = [t for t in changes if t > rises[0] + FLOP_WINDOW]
+        figures[f"wrong_samples_{label}"] = measure.wrong_samples(expected, taken)
+        figures[f"stray_changes_{label}"] = measure.stray_changes(rises, changes, FLOP_WINDOW, FLOP_LEAD)
+        figures[f"clock_edges_{label}"] = len(rises)
+    return figures
+
+
 CAL_VECTORS = ("time", "clk", "done", "gate") + tuple(f"trim{bit}" for bit in range(measure.TRIM_BITS))
 CDR_VECTORS = CAL_VECTORS + ("din", "data", "q", "i_vdda", "i_iref")
-BENCHES = {"cdr": cdr, "cal": cal, "cal_data": cal_data, "drift": drift, "pdn": pdn}
+BENCHES = {"cdr": cdr, "cal": cal, "cal_data": cal_data, "drift": drift, "pdn": pdn, "flop": flop}
 
 
 def main(argv=None):
@@ -193,12 +250,15 @@ def main(argv=None):
     parser.add_argument("--data-until", type=float, default=0.9e-3)
     parser.add_argument("--release-at", type=float, default=110e-6)
     parser.add_argument("--steady-from", type=float, default=250e-6)
+    parser.add_argument("--sharp", default="flop_sharp.dat", help="flop: the record with sharp clk edges")
+    parser.add_argument("--clock-edges", type=int, default=200, help="flop: rising clk edges in each record")
     args = parser.parse_args(argv)
 
     if "SIGNOFF_DIR" in os.environ:
         args.data = os.path.join(os.environ["SIGNOFF_DIR"], args.data)
         args.room = os.path.join(os.environ["SIGNOFF_DIR"], args.room)
         args.busy = os.path.join(os.environ["SIGNOFF_DIR"], args.busy)
+        args.sharp = os.path.join(os.environ["SIGNOFF_DIR"], args.sharp)
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
         parser.error("no supply: give --vdd or set SIGNOFF_VDD")

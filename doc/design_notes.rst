@@ -75,8 +75,8 @@ backward Euler (maxord = 1), no cshunt, gmin = 1e-14, kit buffers in place of
 the 1 kOhm trim drivers, and hysteresis on the adc_bridge thresholds of
 cal_logic (cdr bench).
 
-1.4 Whole-circuit transients stop at d_cosim events (open)
----------------------------------------------------------
+1.4 Whole-circuit transients stop at d_cosim events
+---------------------------------------------------
 
 Failure: with the fixes of 1.3, the cdr, cal and cal_data benches still stop
 with "timestep too small; cause unrecorded" under the sign-off command, at
@@ -112,12 +112,14 @@ flip-flop. A further probe with a kit buffer (sg13g2_buf_1) between sq_buf
 and clk did not cure it: the cdr bench still stopped at 1.10 ms at tt and
 1.13 ms at ss, during the packet.
 
-Status: the whole-circuit benches are kept in benches/whole_circuit.toml and
-run by make typ and make cal. Their rows stand in signoff/pending until the
-runs are reliable.
+Status: the review of the first landing showed the stops to be analog, not a
+d_cosim defect: the same deck with cal_logic replaced by fixed levels stopped
+at the same instant. They came at slow edges into kit cells, which sections
+1.9 to 1.11 remove; the whole-circuit benches are back in
+signoff/barsync.toml.
 
-1.5 Receiver flip-flop misses clock edges (open)
-------------------------------------------------
+1.5 Receiver flip-flop misses clock edges
+-----------------------------------------
 
 Failure: the record that the cdr bench at tt (make typ) wrote before it
 stopped at 1.41 ms holds the calibration (code 30, done 724 µs after enable,
@@ -134,6 +136,10 @@ flip-flop's inner nodes coarsely. Either can make a flip-flop miss an edge.
 A buffered clock output or a tighter step on the receiver would separate the
 two.
 
+Status: both causes were real. The flip-flop alone mis-sampled under the
+landing's settings (section 1.10), and inside the whole circuit its latch
+flipped under every setting with the default chgtol (section 1.11).
+
 1.6 CPU time of the d_cosim benches
 -----------------------------------
 
@@ -149,6 +155,10 @@ Fix: set xtrtol = 7 in the start-up of every run and reltol = 1e-3 (the
 ngspice default). On the drift bench at tt, reltol = 1e-3 gave Tck = 9.7770 µs
 against 9.7775 µs with 1e-4. The CPU time is still well above the plan, and
 is listed in section 2.
+
+Status: superseded. trtol = 7 let the kit flip-flop sample wrongly
+(section 1.10), so the benches run at trtol 1 and reltol 1e-4 and pay the
+CPU time of section 2.
 
 1.7 Verilator library named from .v files only
 ----------------------------------------------
@@ -171,6 +181,155 @@ Cause: the vlnggen shim keeps its output history in one static array.
 Fix: every bench has one cal_logic. The run with data on din during
 calibration repeats the transient in the same deck (alterparam, reset, run),
 which gave the same code and done time as a separate run.
+
+1.9 Slow clk and ddin edges into kit cells
+------------------------------------------
+
+Failure: the current-limited squarer drove clk and ddin with 10 to 90 %
+edges of 200 to 300 ns, which no standard-cell receiver is characterised for,
+and every recorded stop of the whole circuit fell inside such an edge with an
+inner node of a kit cell at mid-rail. A kit buffer placed inside sq_buf made
+clk sharp but moved the slow edge into the buffer, where the tt deck stopped
+at 877 µs.
+
+Cause: the squarer's output stage was the current-limited inverter itself,
+so its edge lasted as long as I_osc took to swing the output.
+
+Fix: sq_buf keeps its current-limited first inversion (node first) and ends
+in a sharpening chain inside the cell: a minimum inverter (w = 0.15 µm,
+l = 0.13 µm), whose crowbar current during the slow edge of first stays near
+10 µA, then an output inverter (PMOS 0.6 µm, NMOS 0.3 µm) that drives the
+flip-flop clock pin and the wire. There are still three inversions, so ddin is
+in phase with din. On the short core deck of section 1.11 (bias_trim at code
+32, the gated core in reception, the receiver flip-flop on clk and ddin,
+340 µs, Gear at reltol 1e-4, trtol 1, chgtol 1e-16) the slowest 10 to 90 %
+edge was 2.49 ns on clk and 2.25 ns on ddin at ss, 1.42 and 1.28 ns at tt,
+and 2.54 and 2.46 ns at ff, while first takes 74 to 176 ns. The same deck
+without chgtol gave an active power of 1.000 µW at tt against 0.982 µW with
+the landing's squarer, so the chain's crowbar costs about 0.02 µW. The cdr
+bench prints the slowest edges of the whole run as clk_edge_ns and
+ddin_edge_ns, held to 5 ns by rows of the project's own.
+
+1.10 Simulator settings that simulate a kit flip-flop right
+-----------------------------------------------------------
+
+Failure: the kit flip-flop alone (sg13g2_dfrbp_1 at ss, -40 °C, D and clock
+through 10 kOhm, 200 rising clock edges every 10 µs, three changes of D; the
+flop bench) changed q away from a rising clock edge, and sampled wrongly,
+under the landing's settings (trapezoidal, reltol 1e-3, trtol 7 through
+xtrtol); the review of the first landing lists those runs. Under Gear at
+reltol 1e-4 and trtol 1, which the review found right, the flop bench with
+240 ns clock edges sampled every edge right but changed q 11 times away from
+a rising edge: a glitch of about 13 ns on q at five rising edges with D
+steady, and q following D at three falling edges.
+
+Cause: ngspice limits each step by the truncation error of every stored
+charge, against a tolerance of reltol times the larger of the charge and
+chgtol, divided by the step (CKTterr in the ngspice sources). chgtol is
+1e-14 C by default, while an inner node of a kit cell holds about 1 fF, so
+1e-15 C at 1.08 V. The floor sets the tolerance on those nodes at ten times
+their whole charge, so a latch node can move by a volt in one step without
+the step being rejected.
+
+Fix: chgtol = 1e-16 in [spice] of signoff/barsync.toml. The flop bench at ss
+then changed q only at rising edges and sampled all 400 edges right, the
+same as a reference run with a 2 ns maximum step:
+
+.. list-table:: Flop bench at ss (signoff sim, and the same deck by hand for the reference)
+   :header-rows: 1
+
+   * - Method, reltol, trtol, chgtol, maximum step
+     - 240 ns edges: wrong samples, stray changes
+     - 2 ns edges: wrong samples, stray changes
+     - Time points of the 240 ns case
+   * - Gear, 1e-4, 1, 1e-14, 100 ns
+     - 0, 11
+     - 0, 0
+     - 40,536
+   * - Gear, 1e-4, 1, 1e-16, 100 ns
+     - 0, 0
+     - 0, 0
+     - 84,756
+   * - Gear, 1e-4, 1, 1e-14, 2 ns (reference)
+     - 0, 0
+     - not run
+     - 1,009,694
+
+The xtrtol = 7 of section 1.6 is gone: trtol is 1, as ngspice sets it for a
+deck with XSPICE devices.
+
+1.11 Receiver latch flips with clk low inside the whole circuit
+---------------------------------------------------------------
+
+Failure: inside the whole circuit the receiver flip-flop changed q with clk
+low, under every setting that the review of the first landing tried, while
+the same cell alone was right with sharp edges. With the sharpened sq_buf a
+short core deck (bias_trim at code 32, osc_en rising at 110 µs, done held
+high, din edges at 150, 200, 230, 240, 250 and 300 µs through 10 kOhm, the
+receiver on clk and ddin, 340 µs) still showed it at ss. A probe of the
+slave latch node of the receiver showed it jumping by 1 V in one step of
+about 1 ns while clk sat at 0 V and the flip-flop's inner clocks were at
+their rails, at moments when the squarer's node first crossed mid-rail
+elsewhere in the deck.
+
+Cause: the truncation-error floor of section 1.10. The step is chosen by the
+deck's larger charges, and a step in which the Newton iterations pass through
+another state lets the bistable latch converge to its other state, a solution
+of the step's equations once the step is much longer than the latch's
+regeneration time. With chgtol below the latch's charge the step control
+sees the jump and rejects it. This mechanism is inferred from the ngspice
+step control and the runs below; the runs show only that chgtol = 1e-16
+removes every stray change at ss, tt and ff, with the same q edges within
+0.1 ns as chgtol = 1e-17.
+
+.. list-table:: Short core deck, ss unless named (ngspice by hand, one thread)
+   :header-rows: 1
+
+   * - Method, reltol, chgtol, other change
+     - Changes of q away from a rising clk edge (of 6 true ones)
+     - CPU
+   * - Gear, 1e-4, 1e-14
+     - 8
+     - 36.6 s
+   * - the same, KLU solver
+     - 8
+     - 35.3 s
+   * - the same, itl4 = 100
+     - 8
+     - 36.8 s
+   * - the same, maximum step 20 ns
+     - 7
+     - 34.3 s
+   * - the same, maximum step 10 ns
+     - 0 beyond the flop bench's 10 ns lead, but q fell 8 ns before the clk edge at 3 edges
+     - 72.1 s
+   * - trapezoidal, 1e-4, 1e-14, maximum step 10 ns
+     - 1
+     - 74.3 s
+   * - Gear, 1e-3, 1e-16
+     - 6
+     - 43.3 s
+   * - trapezoidal, 1e-3, 1e-16
+     - stopped at 201.2 µs, 5 before the stop
+     - 16.0 s
+   * - Gear, 3e-4, 1e-16
+     - 0
+     - 57.2 s
+   * - Gear, 1e-4, 1e-15
+     - 0 (q edges within 0.6 ns of the 1e-16 run)
+     - 57.5 s
+   * - Gear, 1e-4, 1e-16
+     - 0 (tt: 0, 71.8 s; ff: 0, 54.0 s)
+     - 74.6 s
+   * - Gear, 1e-4, 1e-17
+     - 0 (q edges within 0.1 ns of the 1e-16 run)
+     - 94.2 s
+
+Fix: the benches run under Gear at reltol 1e-4, trtol 1 and chgtol 1e-16
+with a 100 ns maximum step ([spice] of signoff/barsync.toml). The cdr bench
+counts q changes away from a rising clk edge as q_stray_changes, with q
+allowed to lead the clk crossing by 2.5 ns (half the slowest clk edge
+allowed) and to follow it by 20 ns, held to 0 by a row of the project's own.
 
 2 Calibration codes and CPU time
 ================================

@@ -146,3 +146,60 @@ def test_read_wrdata_rejects_bad_files(tmp_path):
     with pytest.raises(waves.WaveError):
         waves.read_wrdata(good, needed=("time", "b"))
     assert waves.read_wrdata(good)["a"] == [1.0, 2.0]
+
+
+# ---------------------------------------------------------------- flip-flop
+def test_wrong_samples_counts_each_miss():
+    assert measure.wrong_samples([0, 1, 1, 0], [0, 1, 1, 0]) == 0
+    assert measure.wrong_samples([0, 1, 1, 0], [1, 1, None, 0]) == 2
+
+
+def test_wrong_samples_needs_one_sample_each_edge():
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_samples([0, 1], [0])
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_samples([], [])
+
+
+def test_stray_changes_known_answer():
+    rises = [10e-6, 20e-6, 30e-6]
+    # one change just after each of two edges, one with clk low, one glitch pair
+    changes = [10.005e-6, 15e-6, 20.001e-6, 20.010e-6, 30.002e-6]
+    assert measure.stray_changes(rises, changes, 20e-9, 10e-9) == 2
+
+
+def test_stray_changes_lead_admits_early_change_only():
+    rises = [10e-6]
+    assert measure.stray_changes(rises, [10e-6 - 5e-9], 20e-9, 10e-9) == 0
+    assert measure.stray_changes(rises, [10e-6 - 15e-9], 20e-9, 10e-9) == 1
+    assert measure.stray_changes(rises, [10e-6 + 25e-9], 20e-9, 10e-9) == 1
+
+
+def test_stray_changes_rejects_unordered_input():
+    with pytest.raises(measure.MeasureError):
+        measure.stray_changes([20e-6, 10e-6], [], 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.stray_changes([10e-6], [12e-6, 11e-6], 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.stray_changes([10e-6], [], -1e-9)
+
+
+# ---------------------------------------------------------------- edges
+def test_transition_times_known_answer():
+    # a 10 ns rise and a 30 ns fall, linear, from rail to rail
+    time = [0, 100e-9, 110e-9, 300e-9, 330e-9, 400e-9]
+    values = [0, 0, 1.2, 1.2, 0, 0]
+    found = sorted(measure.transition_times(time, values, 1.2))
+    assert found == [pytest.approx(8e-9), pytest.approx(24e-9)]
+
+
+def test_transition_times_rejects_runt():
+    time = [0, 100e-9, 110e-9, 120e-9, 400e-9]
+    values = [0, 0, 0.8, 0, 0]
+    with pytest.raises(measure.MeasureError):
+        measure.transition_times(time, values, 1.2)
+
+
+def test_transition_times_needs_an_edge():
+    with pytest.raises(measure.MeasureError):
+        measure.transition_times([0, 1e-6], [0, 0], 1.2)

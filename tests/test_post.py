@@ -42,7 +42,7 @@ class Signal:
         return level * VDD
 
 
-def record(tmp_path, period=10.1e-6, flip=None, code=30, power_na=(800.0, 100.0)):
+def record(tmp_path, period=10.1e-6, flip=None, code=30, power_na=(800.0, 100.0), stray=None, early=None):
     bits = post.load_bits("tests/cases/packet64.txt")
     din = Signal(1 - bits[0])
     for index, bit in enumerate(bits):
@@ -69,7 +69,15 @@ def record(tmp_path, period=10.1e-6, flip=None, code=30, power_na=(800.0, 100.0)
         value = int(data.at(rise) > VDD / 2)
         if flip is not None and abs(rise - (PACKET + DELAY + (flip + 0.5) * TB)) < TB / 2:
             value = 1 - value
-        q.set(rise + 1e-9, value)
+        lead = 13e-9 if early is not None and abs(rise - (PACKET + DELAY + (early + 0.5) * TB)) < TB / 2 else 0.0
+        q.set(rise + 1e-9 - lead, value)
+    if stray is not None:
+        # a pulse on q with no clock edge, as a latch flipping and back
+        index = bisect.bisect_right(q.times, stray) - 1
+        level = q.levels[index]
+        steps = list(zip(q.times, q.levels))
+        steps = sorted(steps + [(stray, 1 - level), (stray + 50e-9, level)])
+        q = Signal(0, steps[1:])
 
     done = Signal(0, [(DONE, 1)])
     grid = sorted({0.0, STOP} | {t + d for s in (din, data, gate, clock, q, done) for t in s.times
@@ -104,6 +112,21 @@ def test_cdr_clean_record(tmp_path):
     assert result["delay_us"] == pytest.approx(1.6, abs=0.01)
     assert result["active_power_uw"] == pytest.approx(1.08, rel=1e-3)
     assert result["gate_idle_min_frac"] == pytest.approx(1.0)
+    assert result["q_stray_changes"] == 0
+    assert result["clk_edge_ns"] == pytest.approx(0.8 * EDGE * 1e9, rel=1e-3)
+    assert result["ddin_edge_ns"] == pytest.approx(0.8 * EDGE * 1e9, rel=1e-3)
+
+
+def test_cdr_counts_q_change_with_clk_low(tmp_path):
+    result = figures(record(tmp_path, stray=PACKET + 25.3 * TB))
+    assert result["q_stray_changes"] == 2  # both edges of the pulse
+
+
+def test_cdr_counts_q_change_before_clk_edge(tmp_path):
+    # bit 2 of the packet is a 1 after a 0, so q moves there, 8 ns before clk
+    result = figures(record(tmp_path, early=2))
+    assert result["q_stray_changes"] == 1
+    assert result["bit_errors"] == 0
 
 
 def test_cdr_counts_a_wrong_sample(tmp_path):
@@ -122,3 +145,60 @@ def test_cdr_rejects_truncated_record(tmp_path):
     path.write_text("\n".join(lines[: len(lines) // 3]) + "\n")
     with pytest.raises(post.measure.MeasureError):
         figures(path)
+
+
+# ---------------------------------------------------------------- flip-flop
+def flop_record(path, edges=6, stray_at=None, wrong_at=None):
+    """clk rising every 10 us from 5 us, d toggled 2.5 us after every other edge."""
+    clk, d, q = Signal(0), Signal(0), Signal(0)
+    level = 0
+    for index in range(edges):
+        rise = 5e-6 + index * 10e-6
+        clk.set(rise, 1)
+        clk.set(rise + 5e-6, 0)
+        sampled = 1 - level if index == wrong_at else level
+        q.set(rise + 2e-9, sampled)
+        if index % 2 == 1:
+            level = 1 - level
+            d.set(rise + 2.5e-6, level)
+    if stray_at is not None:
+        q.set(stray_at, 1 - q.levels[-1])
+    grid = sorted({0.0, 70e-6} | {t + e for s in (clk, d, q) for t in s.times for e in (0.0, EDGE)}
+                  | {k * 1e-6 for k in range(70)})
+    with open(path, "w") as handle:
+        handle.write("time clk d q\n")
+        for t in grid:
+            handle.write(f"{t:.12e} {clk.at(t):.6e} {d.at(t):.6e} {q.at(t):.6e}\n")
+    return path
+
+
+def flop_figures(tmp_path, edges=6, **slow):
+    args = post.argparse.Namespace(data=str(flop_record(tmp_path / "slow.dat", edges, **slow)),
+                                   sharp=str(flop_record(tmp_path / "sharp.dat", edges)),
+                                   clock_edges=edges)
+    return post.BENCHES["flop"](args, VDD)
+
+
+def test_flop_clean_records(tmp_path):
+    result = flop_figures(tmp_path)
+    assert result == {"wrong_samples_slow": 0, "stray_changes_slow": 0, "clock_edges_slow": 6,
+                      "wrong_samples_sharp": 0, "stray_changes_sharp": 0, "clock_edges_sharp": 6}
+
+
+def test_flop_counts_a_wrong_sample(tmp_path):
+    result = flop_figures(tmp_path, wrong_at=3)
+    assert result["wrong_samples_slow"] >= 1
+    assert result["wrong_samples_sharp"] == 0
+
+
+def test_flop_counts_a_change_with_clk_low(tmp_path):
+    result = flop_figures(tmp_path, stray_at=62e-6)
+    assert result["stray_changes_slow"] == 1
+    assert result["stray_changes_sharp"] == 0
+
+
+def test_flop_rejects_missing_edges(tmp_path):
+    with pytest.raises(post.measure.MeasureError):
+        post.BENCHES["flop"](post.argparse.Namespace(
+            data=str(flop_record(tmp_path / "a.dat", 5)), sharp=str(flop_record(tmp_path / "b.dat", 6)),
+            clock_edges=6), VDD)

@@ -35,7 +35,7 @@ The sources are arranged as follows.
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells cs_stage, sq_buf, edge_xnor, bias_trim (written by scripts/schematics/) |
+| xschem/ | leaf cells cs_stage, sq_buf, edge_xnor, bias_trim |
 | spice/ | hand-written assembly: ring_osc, delay_block, edge_detector, gated_core, cal_logic (d_cosim), barsync |
 | rtl/ | cal_logic in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice testbenches cdr, cal, cal_data, drift, pdn, their fixtures, and whole_circuit.toml for the whole-circuit runs |
@@ -96,7 +96,6 @@ The other targets are listed in the following table.
 | make | netlists the leaf cells, builds the Verilator model for d_cosim and the bench stimuli |
 | make typ | whole CDR at tt: enable, calibration and a 64-bit packet; prints trim code, period error and bit errors |
 | make cal CORNER=ss VDD=1.08 T=-40 | calibration alone at one corner (tt, ss, ff) and condition inside 1.08 to 1.32 V and −40 to 85 °C |
-| make schematics | rewrites the xschem schematics from their generators |
 | make test | pytest and sign-off |
 
 ## 4 Sign-off
