@@ -74,12 +74,16 @@ T          ?=
 FIGURES    := trim_code|period_error_pct|bit_errors
 
 .PHONY: typ cal check-condition
+# Both run the cdr bench: enable, calibration and the 64-bit packet, so both
+# print the trim code, the period error after trim and the bit errors.
 typ: all
-	signoff sim $(CONFIG) cdr --corner tt | tee $(BUILD)/typ.log
+	signoff sim $(CONFIG) cdr --corner tt --out $(BUILD)/typ | tee $(BUILD)/typ.log
 	@grep -E '($(FIGURES))' $(BUILD)/typ.log || { echo "make typ: no figures printed"; exit 1; }
 
-cal: all check-condition
-	signoff sim $(CONFIG) cal --samples 0 --corner $(CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
+cal: check-condition all
+	signoff sim $(CONFIG) cdr --corner $(CORNER) --out $(BUILD)/cal \
+	    $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T)) | tee $(BUILD)/cal.log
+	@grep -E '($(FIGURES))' $(BUILD)/cal.log || { echo "make cal: no figures printed"; exit 1; }
 
 check-condition:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \

@@ -377,3 +377,67 @@ eight cores, so they are approximate.
      - 100 µs
      - 1 min
      - under 0.5 min
+
+3 Period against the trim code
+==============================
+
+The period of the ring was read at five codes with the drift-bench circuit
+(bias_trim driven by fixed trim levels, the gated core released at 110 µs,
+the mean of ten periods from the third rising clk edge; Gear at reltol
+1e-4, trtol 1, chgtol 1e-16; ngspice by hand, one thread, about a minute a
+code). The periods are given in µs in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - code 0
+     - 16
+     - 32
+     - 48
+     - 63
+   * - tt, 1.2 V, 27 °C
+     - 14.009
+     - 11.502
+     - 9.771
+     - 8.502
+     - 7.584
+   * - ss, 1.08 V, -40 °C, res and cap bcs
+     - 12.508
+     - 10.267
+     - 8.724
+     - 7.597
+     - 6.784
+   * - ff, 1.32 V, 85 °C, res and cap wcs
+     - not read (fewer than 13 edges in 300 µs)
+     - 15.051
+     - 12.636
+     - 10.908
+     - 9.680
+   * - tt, 1.08 V, -40 °C, res and cap bcs (crossing)
+     - 11.637
+     - 9.531
+     - 8.080
+     - 7.019
+     - 6.253
+
+From code 16 to 63 the period follows I^-k with k = 0.95 at tt, 0.95 at ss,
+1.01 at ff and 0.97 at the crossing, where I is proportional to 70 + code.
+So the period follows 1/I closely at every corner, and the k of about 1.3 at
+ss and 0.6 at ff that the first landing inferred came from comparing the
+codes found at the corner temperatures with code-32 periods from the drift
+bench's 27 °C record (8.28 µs at ss and 11.49 µs at ff). At the corner
+temperatures the code-32 period is 8.72 µs at ss and 12.64 µs at ff: the
+ring is slower at -40 °C than at 27 °C at ss, and 10 % slower at 85 °C than
+at 27 °C at ff (drift bench), so ff is the slowest CI corner and the codes sit
+high in the range. The period of 9.94 µs that the threshold of 318 counts
+asks for falls, by interpolation, near code 19 at ss, 30 at tt and 59 to 60
+at ff (periods of
+9.902 µs at code 60 and 10.215 µs at code 56), a span that needs 1.45 times
+the current across the corners.
+
+Status: the base, the unit and the threshold are not changed yet. With the
+measured k, a base of about 78 units at the same unit would centre the span
+(codes near 11, 22 and 51) and keep more than 6 codes at each end; the error
+budget of the architecture, section 4, is still to be recomputed with the
+implemented threshold before the change is made.

@@ -112,3 +112,79 @@ The findings are listed in the following table.
        first_edge_cal_error_pct and gates nothing.
      - cdr bench at every corner.
      - written, run outside CI
+
+2 Review of the first landing
+=============================
+
+The first landing, with every block built, was reviewed by reading and by
+runs of its decks. Its findings are listed in the following table with the
+fix taken and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Exists
+   * - L1
+     - Every whole-circuit transient stopped with "timestep too small"
+       (1.25e-19 s), at instants that moved with every setting tried.
+     - blocker
+     - The stops came inside slow edges into kit cells. sq_buf now makes
+       sharp edges (L2) and the settings simulate a kit latch right (L3);
+       design notes, sections 1.9 to 1.11.
+     - cdr at tt, ss and ff, cal_data at tt and cal at ten mismatch samples,
+       in CI; a reference run of cdr at tt and ss with the maximum step
+       divided by 10 (design notes, section 4).
+     - yes
+   * - L2
+     - clk and ddin had 10 to 90 % edges of 200 to 300 ns, which no kit cell
+       is characterised for.
+     - major
+     - sq_buf keeps its current-limited first inversion and ends in a
+       two-inverter sharpening chain inside the cell, three inversions in
+       all (design notes, section 1.9).
+     - cdr bench: rows clk_edge and ddin_edge hold the slowest edge of the
+       whole run to 5 ns at every corner; active_power at tt.
+     - yes
+   * - L3
+     - The simulator settings let the kit flip-flop sample wrongly and change
+       q away from a rising clock edge.
+     - blocker
+     - Gear at reltol 1e-4, trtol 1 and chgtol 1e-16. The default chgtol of
+       1e-14 C lies above the charge of a kit cell's inner node, so the
+       step control let a latch flip unseen (design notes, sections 1.10
+       and 1.11).
+     - flop bench at ss (the flip-flop alone, 240 ns and 2 ns clock edges,
+       four rows of 0); cdr bench row receiver_stray (q changes away from a
+       rising clk edge) at every corner.
+     - yes
+   * - L4
+     - The trim range at ff kept exactly 4 codes before mismatch, and the
+       period follows the bias current unevenly across the corners.
+     - major
+     - Not fixed yet: a sweep of the period against the code at the corners
+       and a new base, unit and threshold.
+     - trim_margin at every corner, trim_margin_mismatch; the sweep bench is
+       not built yet.
+     - partly
+   * - L5
+     - The leaf schematics were written by Python generators, so the
+       schematic was an output and not the source.
+     - minor
+     - The .sch files are the sources; the generators, their writer and the
+       test that compared them are gone.
+     - make netlists every .sch with xschem in CI.
+     - yes
+   * - L6
+     - make typ stopped before it printed its figures, and the README's two
+       commands repeated each other.
+     - major
+     - The README gives bash .ci/install && make typ, and make test. make cal
+       runs the cdr bench at one condition and prints the same figures.
+     - function_typ in CI is the same deck that make typ runs.
+     - yes

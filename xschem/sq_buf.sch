@@ -45,26 +45,31 @@ T {4 x I_osc, stronger than MPL to keep out off mid-rail while both inputs condu
 T {power-down hold} 400 -450 0 0 0.3 0.3 {}
 T {in must be high while en is low, so first rests low and out low} 400 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -320 0 0 {name=MPH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum switch, opens the PMOS source in power-down; carries only I_osc} 560 -335 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -290 0 1 {name=l17 sig_type=std_logic lab=psource}
 C {devices/lab_pin.sym} 480 -320 0 0 {name=l18 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 520 -350 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 -320 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -200 0 0 {name=MNH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum switch, opens the NMOS source in power-down} 560 -215 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -230 0 1 {name=l21 sig_type=std_logic lab=nsource}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l22 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 520 -170 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 -200 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -80 0 0 {name=MNO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {twice minimum width, holds first at vss in power-down} 560 -95 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -110 0 1 {name=l25 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} 480 -80 0 0 {name=l26 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 520 -50 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 -80 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -320 0 0 {name=MPE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {en inverter; twice minimum PMOS for a balanced en_b edge} 860 -335 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 -290 0 1 {name=l29 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 780 -320 0 0 {name=l30 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 820 -350 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 -320 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MNE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum NMOS, en_b drives three small gates} 860 -215 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l33 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l34 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l35 sig_type=std_logic lab=vss}

@@ -38,7 +38,7 @@ The sources are arranged as follows.
 | xschem/ | leaf cells cs_stage, sq_buf, edge_xnor, bias_trim |
 | spice/ | hand-written assembly: ring_osc, delay_block, edge_detector, gated_core, cal_logic (d_cosim), barsync |
 | rtl/ | cal_logic in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice testbenches cdr, cal, cal_data, drift, pdn, their fixtures, and whole_circuit.toml for the whole-circuit runs |
+| benches/ | ngspice testbenches cdr, cal, cal_data, drift, pdn, flop (the kit flip-flop alone, a test of the simulator settings) and their fixtures |
 | barsync/ | measurement code of the benches (Python) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | pytest tests, and test inputs in tests/cases/ |
@@ -78,16 +78,16 @@ Its verdict line was `SIGNOFF OPEN barsync (not signed off): 1 passed; open: spe
 
 <!-- end of results -->
 
-Outside CI, `signoff sim` of the cal bench at tt (nominal sample, the same deck that benches/whole_circuit.toml now names) ran the whole circuit through calibration once: code 30, done 724 µs after enable and a period error after trim of 0.42 % (schematic). The cdr runs at tt, ss and ff, the cal run at ss and the cal_data run at tt stopped before their figures (Barsync design notes, sections 1.4 and 1.5), so the rows that rest on them are not measured.
-
 ## 3 Use
 
 Two commands set up and test the IP on a fresh machine of this kind (IHP PDK in $PDK_ROOT, ngspice 45, xschem, Verilator and `signoff` installed):
 
 ```
-bash .ci/run          # installs make, patch and pytest, builds from source, runs make test
-make test             # pytest, then signoff run on each configuration in signoff/
+bash .ci/install && make typ   # installs make, patch and pytest, builds from source, runs the whole CDR at tt
+make test                      # pytest, then signoff run on each configuration in signoff/
 ```
+
+`make typ` prints the trim code, the period error after trim and the bit errors of the cdr bench at tt; it takes about an hour of one core. CI runs `bash .ci/run`, which installs, builds from a clean tree, prints signoff/pending and runs `make test`.
 
 The other targets are listed in the following table.
 
@@ -95,11 +95,11 @@ The other targets are listed in the following table.
 |---|---|
 | make | netlists the leaf cells, builds the Verilator model for d_cosim and the bench stimuli |
 | make typ | whole CDR at tt: enable, calibration and a 64-bit packet; prints trim code, period error and bit errors |
-| make cal CORNER=ss VDD=1.08 T=-40 | calibration alone at one corner (tt, ss, ff) and condition inside 1.08 to 1.32 V and −40 to 85 °C |
+| make cal CORNER=ss VDD=1.08 T=-40 | the cdr bench at one corner (tt, ss, ff) and condition inside 1.08 to 1.32 V and −40 to 85 °C; prints the same figures as make typ |
 | make test | pytest and sign-off |
 
 ## 4 Sign-off
 
 The project needs the `signoff` command of this machine. It runs the benches at the corners of signoff/barsync.limits.toml, a copy of the locked limits, and judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints, so the IP is not signed off while a row stands there.
 
-The whole-circuit benches (cdr, cal, cal_data) are not part of signoff/barsync.toml yet. Their transients stop with "timestep too small" at d_cosim events under the sign-off command, at times that change with the environment of the run (Barsync design notes, section 1.4), so they are run through benches/whole_circuit.toml by `make typ` and `make cal`, and every row that rests on them is listed in signoff/pending. A run of `make typ` can therefore stop before it prints its figures.
+The benches run under Gear integration at reltol 1e-4, trtol 1 and chgtol 1e-16 with a 100 ns maximum step. The default chgtol lets a latch inside a kit cell flip in one step unseen, so the receiver flip-flop changed q with clk low (Barsync design notes, sections 1.10 and 1.11); the flop bench keeps the kit flip-flop alone as a test of those settings.
