@@ -73,7 +73,7 @@ VDD        ?=
 T          ?=
 FIGURES    := trim_code|period_error_pct|bit_errors
 
-.PHONY: typ cal check-condition
+.PHONY: typ cal cal_data check-condition
 # Both run the cdr bench: enable, calibration and the 64-bit packet, so both
 # print the trim code, the period error after trim and the bit errors.
 typ: all
@@ -84,6 +84,12 @@ cal: check-condition all
 	signoff sim $(CONFIG) cdr --corner $(CORNER) --out $(BUILD)/cal \
 	    $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T)) | tee $(BUILD)/cal.log
 	@grep -E '($(FIGURES))' $(BUILD)/cal.log || { echo "make cal: no figures printed"; exit 1; }
+
+# Calibration under PRBS data (finding R6), too long for CI; recorded in the
+# Barsync design notes.
+cal_data: all
+	signoff sim benches/cal_data.toml cal_data --corner tt --out $(BUILD)/cal_data | tee $(BUILD)/cal_data.log
+	@grep -E 'code_shift' $(BUILD)/cal_data.log || { echo "make cal_data: no figures printed"; exit 1; }
 
 check-condition:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \

@@ -11,6 +11,16 @@ xin_clk_ref  clk_ref_a  clk_ref  vddd vss sg13g2_buf_1
 xin_osc_clk  osc_clk_a  osc_clk  vddd vss sg13g2_buf_1
 xin_enable   enable_a   enable   vddd vss sg13g2_buf_1
 
+* d_cosim inputs carry no capacitance, so each buffer gets the pins that the
+* synthesised logic hangs on its net. yosys synth of cal_logic gives 42
+* flip-flops, all clocked by clk_ref; enable resets the two flip-flops of the
+* reset synchroniser, and osc_clk feeds one D pin. The kit's typical Liberty
+* gives 2.8 fF for CLK and 5.1 fF for RESET_B of sg13g2_dfrbp_1; about 10 %
+* is added for the wire.
+cload_clk_ref clk_ref_a vss 130f
+cload_enable  enable_a  vss 12f
+cload_osc_clk osc_clk_a vss 5f
+
 ain [%vd(clk_ref_a vss) %vd(osc_clk_a vss) %vd(enable_a vss)]
 +   [clk_ref_d osc_clk_d enable_d] to_logic
 

@@ -96,6 +96,7 @@ The other targets are listed in the following table.
 | make | netlists the leaf cells, builds the Verilator model for d_cosim and the bench stimuli |
 | make typ | whole CDR at tt: enable, calibration and a 64-bit packet; prints trim code, period error and bit errors |
 | make cal CORNER=ss VDD=1.08 T=-40 | the cdr bench at one corner (tt, ss, ff) and condition inside 1.08 to 1.32 V and −40 to 85 °C; prints the same figures as make typ |
+| make cal_data | calibration quiet and under PRBS data on din at tt (finding R6); outside CI, about 1.5 hours of one core |
 | make test | pytest and sign-off |
 
 ## 4 Sign-off
