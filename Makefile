@@ -98,6 +98,26 @@ check-condition:
 	  bad = (v and not 1.08 <= float(v) <= 1.32) or (t and not -40 <= float(t) <= 85); \
 	  sys.exit("make cal: VDD must lie in 1.08..1.32 V and T in -40..85 C" if bad else 0)' '$(VDD)' '$(T)'
 
+# ---------------------------------------------------------------- layout
+# gated_core is drawn by one Magic script into build/layout. DRC, LVS and
+# extraction belong to the sign-off configuration of the core, which is not
+# written yet.
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+LAYOUT     := $(BUILD)/layout
+export LAYOUT_BUILD := $(LAYOUT)
+
+.PHONY: core core-png
+core: $(LAYOUT)/gated_core.gds
+
+$(LAYOUT)/gated_core.gds: layout/gated_core.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) $< > $(@D)/draw.log 2>&1 || { tail -20 $(@D)/draw.log; exit 1; }
+	@test -f $@ || { echo "layout: $@ not written"; exit 1; }
+
+core-png: $(LAYOUT)/gated_core.gds
+	klayout -zz -r layout/render.py
+
 # ---------------------------------------------------------------- tests
 .PHONY: test pytest signoff clean
 test: all pytest signoff

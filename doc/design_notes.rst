@@ -231,9 +231,12 @@ chgtol, divided by the step (CKTterr in the ngspice sources). chgtol is
 their whole charge, so a latch node can move by a volt in one step without
 the step being rejected.
 
-Fix: chgtol = 1e-16 in [spice] of signoff/barsync.toml. The flop bench at ss
-then changed q only at rising edges and sampled all 400 edges right, the
-same as a reference run with a 2 ns maximum step:
+Fix: chgtol below the charge of a kit cell's node, 1e-15 in [spice] of
+signoff/barsync.toml (section 1.12 gives the choice between 1e-15 and 1e-16).
+The flop bench at ss then changed q only at rising edges and sampled all 400
+edges right, the same as a reference run with a 2 ns maximum step. Gear at
+reltol 3e-4 with chgtol 1e-16 or 1e-15 stopped with "timestep too small" at
+node clk in the 240 ns case (720 µs and 185 µs), so reltol stays at 1e-4:
 
 .. list-table:: Flop bench at ss (signoff sim, and the same deck by hand for the reference)
    :header-rows: 1
@@ -250,6 +253,10 @@ same as a reference run with a 2 ns maximum step:
      - 0, 0
      - 0, 0
      - 84,756
+   * - Gear, 1e-4, 1, 1e-15, 100 ns
+     - 0, 0
+     - 0, 0
+     - not counted (82 s of CPU for both cases, as with 1e-16)
    * - Gear, 1e-4, 1, 1e-14, 2 ns (reference)
      - 0, 0
      - not run
@@ -325,58 +332,174 @@ removes every stray change at ss, tt and ff, with the same q edges within
      - 0 (q edges within 0.1 ns of the 1e-16 run)
      - 94.2 s
 
-Fix: the benches run under Gear at reltol 1e-4, trtol 1 and chgtol 1e-16
-with a 100 ns maximum step ([spice] of signoff/barsync.toml). The cdr bench
+Fix: the benches run under Gear at reltol 1e-4, trtol 1 and chgtol 1e-15
+with a 100 ns maximum step ([spice] of signoff/barsync.toml); section 1.12
+explains why 1e-15 and not 1e-16, and section 4 compares whole runs with a
+reference. The cdr bench
 counts q changes away from a rising clk edge as q_stray_changes, with q
 allowed to lead the clk crossing by 2.5 ns (half the slowest clk edge
 allowed) and to follow it by 20 ns, held to 0 by a row of the project's own.
 
+1.12 CPU time of the whole-circuit benches
+------------------------------------------
+
+Failure: under Gear at reltol 1e-4, trtol 1 and chgtol 1e-16 the cdr runs
+had not finished when the bench's time-out of 40 minutes stopped them, nor
+the cal run at 30 minutes. The reference runs of section 4 (the same cdr
+deck with a 10 ns maximum step) took 90 minutes of CPU at tt and 86 at ss.
+Ten cal samples and three cdr runs at that rate cannot end inside CI's 120
+minutes on 8 cores.
+
+Cause: the 4 MHz clk_ref. A 200 µs segment of the cdr deck at tt held about
+a hundred time points at each clk_ref edge, with a median step of 14 ps, and
+few in between: each edge is a source breakpoint, after which ngspice
+restarts at a small first-order step, and the kit input buffer's fast inner
+nodes hold the step down. The d_cosim input that the buffer drives has no
+capacitance, so the buffer's output edge was a few ps long.
+
+Fix: three changes, each measured on the same 200 µs segment (ngspice by
+hand, one thread, each run alone or with up to five others).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings of the segment
+     - Time points
+     - CPU
+   * - chgtol 1e-14 (ngspice's default)
+     - 83,102
+     - 437 s
+   * - the same, KLU solver
+     - 83,078
+     - 418 s
+   * - chgtol 1e-15
+     - 140,148
+     - 712 s
+   * - chgtol 1e-16
+     - 234,055
+     - 1,066 s
+   * - chgtol 1e-16, KLU solver
+     - 234,036
+     - 923 s
+   * - chgtol 1e-15, with the logic's input loads
+     - 167,328
+     - 609 s
+
+The benches use chgtol 1e-15, which simulated the flip-flop alone and the
+short core deck right (sections 1.10 and 1.11). Each logic input buffer now
+drives the pins that synthesis of cal_logic puts on its net (42 flip-flop
+clocks on clk_ref, 130 fF with wire; two reset pins on enable, 12 fF; one D
+pin on osc_clk, 5 fF), from the kit's typical Liberty. The cal bench ends at
+0.9 ms, where done near 730 µs leaves more than ten periods to measure.
+cal_data, two calibrations in one deck, runs outside CI by make cal_data,
+as the review of the changed plan allows (finding C4). The CPU of each bench
+is listed in section 2.
+
 2 Calibration codes and CPU time
 ================================
 
-The cal bench at tt (nominal, signoff sim, trapezoidal integration) found
-code 30 with done 724 µs after enable and a period error of 0.42 %, and the
-cdr bench at tt found the same before it stopped. At ss the
-cdr and cal runs stopped during calibration (section 1.4), and the probe
-without the receiver flip-flop found code 18 (4 codes is the margin the
-specification asks for). At ff the cal probe with the buffered clock found
-code 59, a margin of exactly 4 codes, with a period error of 0.19 % and done
-732.5 µs after enable. The trim range is therefore just wide enough at ff,
-before mismatch, and the crossings outside CI are likely to exceed it. The drift bench puts the code-32 period at
-8.28 µs at ss and 11.49 µs at ff against 9.77 µs at tt, so calibration is
-expected to move the code down at ss and up at ff.
+The whole-circuit figures of the CI run on commit ad9374d (signoff run
+inside .ci/run on a fresh clone, schematic, Gear at reltol 1e-4, trtol 1,
+chgtol 1e-15) are given in the following table.
 
-The CPU time of each bench against the plan is given in the following table.
-The times were read from process snapshots while up to eight runs shared the
-eight cores, so they are approximate.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (cdr bench)
+     - tt
+     - ss
+     - ff
+   * - trim code (margin)
+     - 29 (29)
+     - 18 (18)
+     - 59 (4)
+   * - done after enable
+     - 726.3 µs
+     - 687.8 µs
+     - 732.5 µs
+   * - period error after trim
+     - 0.54 %
+     - 0.43 %
+     - 0.19 %
+   * - bit errors of the 64-bit packet
+     - 0
+     - 0
+     - 0
+   * - first edge after a release in reception, worst of 33
+     - 1.55 %
+     - 1.17 %
+     - 2.73 %
+   * - first edge after the calibration release (gates nothing)
+     - 0.07 %
+     - 7.68 %
+     - 16.93 %
+   * - slowest clk and ddin edges
+     - 1.49 and 1.24 ns
+     - 1.80 and 1.60 ns
+     - 2.36 and 1.80 ns
+   * - q changes away from a rising clk edge
+     - 0
+     - 0
+     - 0
+   * - active power, reference included
+     - 1.016 µW
+     - 0.700 µW
+     - 1.640 µW
+
+At ff the code of 59 keeps exactly the 4 codes that the specification asks,
+before mismatch (section 3). The ten mismatch samples of the cal bench at tt
+found margins of 14 to 30 codes and period errors of 0.02 to 0.41 %. In
+that run the pdn bench hit its 5-minute time-out while sharing the cores,
+so its time-outs and those of drift and flop are now 20 minutes; signoff sim
+of pdn then gave 0.769 nA at tt and 34.19 nA at ff.
+
+make cal_data (signoff sim, tt, run beside that CI run) found code 29 quiet
+and 30 with PRBS data on din from enable, a shift of one code (row
+calibration_under_data, at most 1), done 724.5 µs after enable and a period
+error of 0.42 % under data (row period_error_under_data, at most 1.5 %).
+
+The CPU time of each bench is given in the following table, read from
+process snapshots a minute apart during that run, in which up to ten
+processes shared the eight cores, so each figure is within about a minute.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated
-     - Plan
-     - Measured
+     - Plan (architecture, section 4)
+     - Measured, one run
    * - cdr
      - 1.75 ms
      - 8 min
-     - about 13 min for the first 1.41 ms at tt, where the run stopped
+     - 58 to 59 min
    * - cal
-     - 1.1 ms
+     - 0.9 ms
      - 5 min
-     - about 12 min at tt
-   * - cal_data
+     - about 48 min
+   * - cal_data (outside CI)
      - two runs of 1.1 ms
      - none
-     - no full run yet
+     - about 1 h 50 min (make cal_data)
    * - drift
      - two runs of 400 µs
      - 1 min
-     - under 1 min
+     - 1.3 to 2.8 min
    * - pdn
      - 100 µs
      - 1 min
-     - under 0.5 min
+     - 3.7 to 3.9 min
+   * - flop
+     - two runs of 2 ms
+     - none
+     - 82 s (the same deck by hand; the CI snapshots missed it)
+
+The clk_ref edges set these times (section 1.12), so the plan's CPU table,
+made before the settings were chosen, is missed by six to ten times. The
+sign-off command runs the three cdr runs and five cal samples first, and the
+other five samples when those end, so a whole CI run on eight cores lasts
+about two cal runs and the build, about 100 minutes against CI's 120. A
+machine with fewer cores cannot run it inside that time.
 
 3 Period against the trim code
 ==============================
@@ -436,8 +559,108 @@ at ff (periods of
 9.902 µs at code 60 and 10.215 µs at code 56), a span that needs 1.45 times
 the current across the corners.
 
-Status: the base, the unit and the threshold are not changed yet. With the
-measured k, a base of about 78 units at the same unit would centre the span
-(codes near 11, 22 and 51) and keep more than 6 codes at each end; the error
-budget of the architecture, section 4, is still to be recomputed with the
-implemented threshold before the change is made.
+Status: the base, the unit and the threshold are not changed yet. The code
+that calibration keeps is the largest one whose count exceeds 318, so the
+trimmed period lies between the decision point, 0.31 to 0.63 % below Tb (one
+count of quantisation, 0.47 % at its middle), and one LSB above it. With the
+period following I^-k, the LSB at code c is k / (70 + c), 1.25 % at code 6
+for k = 0.95 and 1.33 % for k = 1.01, so the worst error stays within
+1.5 % with the architecture's terms for count quantisation, DNL and jitter
+(0.16, 0.30 and 0.10 %) up to an LSB of 1.41 %. The measured slope therefore
+asks for no smaller unit, only for centring: a base of about 78 units at the
+same unit would move the codes near 11, 22 and 51 at ss, tt and ff, with more
+than 6 codes at each end and an LSB of at most 1.2 %.
+
+4 Settings against a reference run
+==================================
+
+The cdr runs at tt and ss of the CI run on commit ad9374d were compared with
+reference runs of the same decks with the maximum step divided by 10 (10 ns)
+and chgtol at 1e-16, run by hand on one thread each (90 and 86 minutes of
+CPU), by scripts/compare_runs.py. The comparison is given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt: run, reference
+     - ss: run, reference
+     - Bound of the comparison
+   * - trim code
+     - 29, 29
+     - 18, 18
+     - the same
+   * - period error after trim
+     - 0.538, 0.537 %
+     - 0.426, 0.408 %
+     - within 0.1 %
+   * - first edge, worst release after done
+     - 1.546, 1.538 %
+     - 1.168, 1.178 %
+     - within 0.2 % of Tb
+   * - done after enable
+     - 726.254, 726.254 µs
+     - 687.755, 687.754 µs
+     - within 1 µs
+   * - bit errors, q changes away from a clk edge
+     - 0 and 0, 0 and 0
+     - 0 and 0, 0 and 0
+     - the same
+   * - slowest clk and ddin edges
+     - 1.487 and 1.243, 1.483 and 1.242 ns
+     - 1.802 and 1.599, 1.793 and 1.591 ns
+     - none set
+   * - largest shift of the 70 rising clk edges in the packet
+     - 4.5 ns (0.045 % of Tb)
+     - 34.5 ns (0.35 % of Tb)
+     - none set
+
+Every bound holds. The shift at ss is larger than the period difference of
+1.8 ns a period would give over the run of 8 equal bits; its cause was not
+traced.
+
+5 Layout of the gated core (first cut)
+======================================
+
+layout/gated_core.tcl draws gated_core with the kit's Magic device
+generators: six identical cs_stage cells in one row and one orientation (a
+dummy at each end, then the three ring stages and the delay stage), each with
+its 15.6 µm cap_cmim plate above the vdd rail so that the plates form a
+matching row, then the two sq_buf cells and edge_xnor. The block measures
+240 × 53 µm. Every device has its own column and every net its own metal2
+track, so the cut is not compact, and the dummies' outputs are left open.
+
+.. figure:: gated_core_layout.png
+
+   gated_core, first cut (make core-png).
+
+The first cut was checked by hand, outside the sign-off command, which is not
+configured for the core yet: the kit's KLayout deck on one thread, with the
+density rules off because a lone block cannot meet them, found no violation
+in cs_stage, sq_buf, edge_xnor or gated_core, and Netgen matched a Magic
+extraction against the schematic netlists with the two dummy stages added.
+Antenna rules and parasitic extraction were not run. The traps met are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trap
+     - Work-round in the script
+   * - The MOS generator's guard ring puts the tap's pSD 0.255 µm from the
+       gate (rules pSD.i and pSD.j).
+     - Devices are drawn without a guard ring, with tap strips under the rails.
+   * - The generator's own terminal vias on 0.15 to 0.3 µm devices break
+       V1.b, M2.b and M2.d.
+     - The script places its own vias.
+   * - A metal1 wire that runs half its width back past a terminal comes
+       0.179 µm from the next contact (M1.b asks 0.18 µm).
+     - Each wire starts flush at the terminal centre.
+   * - Magic loses the port flags of a GDS read back, so the extraction has
+       no pins.
+     - The hand extraction read the Magic views that the script saves in
+       build/layout/mag.
+   * - Netgen reports "Circuits match uniquely" even where device sizes
+       differ.
+     - The hand check read the property errors as well.

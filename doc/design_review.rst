@@ -35,17 +35,17 @@ The findings are listed in the following table.
        ddin in phase with din.
      - cdr bench: row gate_idle holds gate_idle_min_frac (din idle low before
        the packet and high after it) to 0.9, and bit_errors compares every bit.
-     - written, run outside CI (section 1.4 of the design notes)
+     - yes
    * - R2
      - The trim range did not cover the untrimmed spread (B of 110), so the
        code clamped at 63 with 3 to 4 % error.
      - blocker
      - B of 70 with the typical period near code 30, unit mirrors of at least
        47 um² (NMOS) for the DNL budget.
-     - trim_margin and period_error at ss and ff (cdr bench). The drift bench
-       in CI gives the code-32 period at ss (8.28 µs) and ff (11.49 µs). The
-       remaining crossings are not run yet.
-     - partly, cdr outside CI
+     - trim_margin and period_error at tt, ss and ff (cdr bench in CI), and
+       the sweep of the period against the code (design notes, section 3).
+       The crossings are not run yet.
+     - partly, crossings not run
    * - R3
      - CI corners with passives crossed the wrong way cancelled the period
        spread, so trim_margin could not fail.
@@ -80,14 +80,16 @@ The findings are listed in the following table.
      - gate = osc_en·(¬done + XNOR(din, ddin)) holds gate high until done.
      - cal_data bench with PRBS data on din from 20 µs to 900 µs: rows
        calibration_under_data (code within one of the quiet run) and
-       period_error_under_data (1.5 %), at tt.
-     - written, run outside CI
+       period_error_under_data (1.5 %), at tt, run by make cal_data because
+       it does not fit CI's time (design notes, sections 1.12 and 2).
+     - yes, outside CI
    * - R7
      - The extracted-core rows had no configuration to run them.
      - major
      - gated_core gets a layout key and an analog configuration once drawn.
-     - Not built yet, listed in signoff/pending.
-     - no
+     - layout/gated_core.tcl draws a first cut (design notes, section 5);
+       the analog configuration is not built yet, listed in signoff/pending.
+     - partly
    * - R8
      - A slow ring loses the last bit of a run earlier than the plain formula
        says, because the ring is cleared at the din edge.
@@ -110,8 +112,8 @@ The findings are listed in the following table.
      - first_edge_error_pct is taken over every gate release after done. The
        release that starts calibration is printed on its own as
        first_edge_cal_error_pct and gates nothing.
-     - cdr bench at every corner.
-     - written, run outside CI
+     - cdr bench at every corner, in CI.
+     - yes
 
 2 Review of the first landing
 =============================
@@ -155,10 +157,10 @@ fix taken and the test or run that covers each.
      - The simulator settings let the kit flip-flop sample wrongly and change
        q away from a rising clock edge.
      - blocker
-     - Gear at reltol 1e-4, trtol 1 and chgtol 1e-16. The default chgtol of
+     - Gear at reltol 1e-4, trtol 1 and chgtol 1e-15. The default chgtol of
        1e-14 C lies above the charge of a kit cell's inner node, so the
        step control let a latch flip unseen (design notes, sections 1.10
-       and 1.11).
+       to 1.12).
      - flop bench at ss (the flip-flop alone, 240 ns and 2 ns clock edges,
        four rows of 0); cdr bench row receiver_stray (q changes away from a
        rising clk edge) at every corner.
@@ -188,3 +190,73 @@ fix taken and the test or run that covers each.
        runs the cdr bench at one condition and prints the same figures.
      - function_typ in CI is the same deck that make typ runs.
      - yes
+
+3 Review of the changed plan
+============================
+
+The plan changed after the first landing (sharpened squarer, re-centred trim,
+a configuration for the drawn core, settings chosen from full runs) and was
+reviewed again by reading and hand calculation. Its findings are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Exists
+   * - C1
+     - With the slopes inferred from the first landing (k of 1.28 at ss and
+       0.59 at ff), a base of 70 could not keep 6 codes at each end within
+       the 1.5 % budget, and the threshold of 318 counts sits 0.47 % below
+       320, not half an LSB.
+     - major
+     - Not fixed yet. The sweep of the period against the code (design
+       notes, section 3) measured k of 0.95 to 1.01 at every corner: the
+       asymmetry came from the corner temperatures, not the slope. The base,
+       unit and threshold are still to be set from it.
+     - The sweep table in the design notes; trim_margin and period_error at
+       every corner and over mismatch.
+     - partly
+   * - C2
+     - The release that starts calibration lies 7.5 to 8.6 % of Tb from
+       Tb/2 at an untrimmed code, so first_edge could never pass with it.
+     - major
+     - first_edge_error_pct covers the releases after done;
+       first_edge_cal_error_pct is printed on its own and gates nothing.
+     - cdr bench at every corner prints both.
+     - yes
+   * - C3
+     - A packet that stays error-free up to a period error of 4 to 6 % cannot
+       show that a setting is right.
+     - major
+     - The settings are compared with a reference run of the same deck with
+       the maximum step divided by 10 and chgtol 1e-16, at tt and ss: code,
+       period error, first edge, done time and clk edge times.
+     - The comparison table in the design notes, section 4, from the cdr
+       runs of CI and the reference runs by hand. Not yet repeated on the
+       extracted core, which is not drawn.
+     - yes, schematic only
+   * - C4
+     - The whole CI at the rates of the first landing was 175 to 225 CPU
+       minutes, and about twice that under Gear at reltol 1e-4.
+     - major
+     - The CPU per bench is restated from measured runs (design notes,
+       sections 1.12 and 2); the logic inputs carry their pin loads,
+       chgtol is 1e-15, the cal bench ends at 0.9 ms and cal_data runs
+       outside CI by make cal_data.
+     - CPU per bench and the wall time of a whole CI run in the design
+       notes, section 2.
+     - yes
+   * - C5
+     - Starving-device mismatch gives a first-edge sigma of about 0.9 % of
+       the period, and no row samples it.
+     - major
+     - A row of the project's own on the core deck with ten mismatch
+       samples, in signoff/gated_core.toml.
+     - Not built yet: signoff/gated_core.toml comes with the drawn core.
+     - no
