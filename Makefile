@@ -15,8 +15,10 @@ NETLISTS   := $(CELLS:%=$(BUILD)/xschem/%.spice)
 STIMULI    := $(BUILD)/cases/din_packet64.sp $(BUILD)/cases/din_calibration.sp
 COSIM      := $(BUILD)/verilator/cal_logic_cosim.so
 
+CORE_NETLIST := $(BUILD)/netlist/gated_core.spice
+
 .PHONY: all netlist stimuli
-all: netlist stimuli $(COSIM)
+all: netlist stimuli $(COSIM) $(CORE_NETLIST) core
 
 stimuli: $(STIMULI)
 
@@ -34,6 +36,15 @@ $(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/xschem
 
 $(BUILD)/xschem:
 	mkdir -p $@
+
+# gated_core with every subcircuit below it, the schematic that its layout
+# is compared with
+CORE_PARTS := $(addprefix $(BUILD)/xschem/,cs_stage.spice sq_buf.spice edge_xnor.spice) \
+              $(addprefix spice/,ring_osc.sp delay_block.sp edge_detector.sp gated_core.sp)
+
+$(CORE_NETLIST): $(CORE_PARTS)
+	@mkdir -p $(@D)
+	cat $^ > $@
 
 # ---------------------------------------------------------------- calibration logic
 # The shim of ngspice's vlnggen frees the Verilator context that the model
@@ -91,6 +102,30 @@ cal_data: all
 	signoff sim benches/cal_data.toml cal_data --corner tt --out $(BUILD)/cal_data | tee $(BUILD)/cal_data.log
 	@grep -E 'code_shift' $(BUILD)/cal_data.log || { echo "make cal_data: no figures printed"; exit 1; }
 
+# ---------------------------------------------------------------- outside CI
+# Period against the trim code, and the short benches at the crossings of
+# the architecture's verification plan (Barsync design notes, section 3, and
+# doc/crossings.rst).
+SWEEP_CORNERS := tt ss ff tt_low_cold
+CROSSINGS     := ss_wcs ff_bcs ff_low tt_high_cold tt_high_hot tt_low_cold tt_low_hot sf fs
+JOBS          ?= 4
+
+.PHONY: sweep crossings
+sweep: all
+	@set -o pipefail; for corner in $(SWEEP_CORNERS); do \
+	  signoff sim benches/crossings.toml trim_sweep --corner $$corner --at code=0,16,32,48,63 \
+	      -j $(JOBS) --out $(BUILD)/sweep/$$corner | grep 'period_us' || exit 1; \
+	done
+
+crossings: all
+	@set -o pipefail; for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml trim_sweep --corner $$corner --at code=0,63 \
+	      -j $(JOBS) --out $(BUILD)/crossings/$$corner/sweep | tee $(BUILD)/crossings-$$corner.log || exit 1; \
+	  signoff sim benches/crossings.toml core pdn --corner $$corner \
+	      -j $(JOBS) --out $(BUILD)/crossings/$$corner/blocks | tee -a $(BUILD)/crossings-$$corner.log || exit 1; \
+	done
+	python3 scripts/crossings_table.py $(CROSSINGS)
+
 check-condition:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make cal: unknown corner '$(CORNER)'; the corners are $(CORNERS)"; exit 2;; esac
@@ -99,21 +134,36 @@ check-condition:
 	  sys.exit("make cal: VDD must lie in 1.08..1.32 V and T in -40..85 C" if bad else 0)' '$(VDD)' '$(T)'
 
 # ---------------------------------------------------------------- layout
-# gated_core is drawn by one Magic script into build/layout. DRC, LVS and
-# extraction belong to the sign-off configuration of the core, which is not
-# written yet.
+# gated_core and bias_trim are each drawn by their own Magic script into
+# build/layout, each with its own log. DRC, LVS and extraction belong to the
+# sign-off configurations. bias_trim is simulated from its extraction with the
+# parallel fingers merged, because ngspice does not converge in power-down
+# with its 369 single fingers (Barsync design notes, section 1.17).
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT     := $(BUILD)/layout
 export LAYOUT_BUILD := $(LAYOUT)
 
+EXTRACTED  := $(BUILD)/extracted
+
 .PHONY: core core-png
-core: $(LAYOUT)/gated_core.gds
+core: $(LAYOUT)/gated_core.gds $(LAYOUT)/bias_trim.gds $(EXTRACTED)/bias_trim_merged.spice
 
 $(LAYOUT)/gated_core.gds: layout/gated_core.tcl
 	@mkdir -p $(@D)
 	$(MAGIC) $< > $(@D)/draw.log 2>&1 || { tail -20 $(@D)/draw.log; exit 1; }
 	@test -f $@ || { echo "layout: $@ not written"; exit 1; }
+
+$(LAYOUT)/bias_trim.gds: layout/bias_trim.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) $< > $(@D)/bias_trim.log 2>&1 || { tail -20 $(@D)/bias_trim.log; exit 1; }
+	@test -f $@ || { echo "layout: $@ not written"; exit 1; }
+
+$(EXTRACTED)/bias_trim_merged.spice: $(LAYOUT)/bias_trim.gds $(BUILD)/xschem/bias_trim.spice \
+                                     scripts/merge_parallel.py
+	signoff extract layout/extract.toml bias_trim > $(BUILD)/extract-bias_trim.log 2>&1 \
+	    || { tail -20 $(BUILD)/extract-bias_trim.log; exit 1; }
+	python3 scripts/merge_parallel.py $(EXTRACTED)/bias_trim.spice $@
 
 core-png: $(LAYOUT)/gated_core.gds
 	klayout -zz -r layout/render.py
@@ -125,12 +175,26 @@ test: all pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
+# The configurations run side by side: the core's short runs fill the cores
+# that the barsync runs leave idle, which keeps CI inside its time limit. The
+# first configuration prints as it runs, the others when they end.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_FIRST   := $(firstword $(SIGNOFF_CONFIGS))
+
 signoff:
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	@mkdir -p $(BUILD)
+	@for config in $(filter-out $(SIGNOFF_FIRST),$(SIGNOFF_CONFIGS)); do \
 	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config"; \
-	  set -o pipefail; signoff run $$config | tee $(BUILD)/signoff-$$name.log || status=1; \
-	  tail -n 1 $(BUILD)/signoff-$$name.log > $(BUILD)/signoff/$$name/verdict.txt; \
+	  ( signoff run $$config > $(BUILD)/signoff-$$name.log 2>&1; echo $$? > $(BUILD)/signoff-$$name.status ) & \
+	done; \
+	name=$$(basename $(SIGNOFF_FIRST) .toml); echo "== signoff run $(SIGNOFF_FIRST)"; \
+	set -o pipefail; signoff run $(SIGNOFF_FIRST) 2>&1 | tee $(BUILD)/signoff-$$name.log; \
+	echo $$? > $(BUILD)/signoff-$$name.status; wait
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  if [ $$config != $(SIGNOFF_FIRST) ]; then echo "== signoff run $$config"; cat $(BUILD)/signoff-$$name.log; fi; \
+	  test "$$(cat $(BUILD)/signoff-$$name.status 2>/dev/null)" = 0 || status=1; \
+	  mkdir -p $(BUILD)/signoff/$$name; tail -n 1 $(BUILD)/signoff-$$name.log > $(BUILD)/signoff/$$name/verdict.txt; \
 	done; exit $$status
 
 clean:

@@ -187,9 +187,38 @@ def drift(args, vdd):
             figures["repeated_window_count"] = repeated
             figures["settle_error_pct"] = abs(first - repeated) / repeated * 100
     figures["period_run_us"] = periods["run"] * 1e6
-    figures["period_code32_us"] = periods["room"] * 1e6
+    figures["period_room_us"] = periods["room"] * 1e6
     figures["drift_pct"] = abs(periods["run"] - periods["room"]) / periods["room"] * 100
     return figures
+
+
+def core(args, vdd):
+    columns = waves.read_wrdata(args.data, needed=("time", "clk", "gate"))
+    rises = edges(columns, "clk", vdd)
+    releases = [t for t in edges(columns, "gate", vdd) if t > args.release_at]
+    falls = [t for t in edges(columns, "gate", vdd, rising=False) if t > args.release_at]
+    if not releases:
+        raise measure.MeasureError("the gate is never released by a din edge")
+
+    # the ring's own period, from the longest release with the first edge left out
+    spans = [(next((f for f in falls if f > r), columns["time"][-1]) - r, r) for r in releases]
+    length, start = max(spans)
+    inside = [t for t in rises if start < t < start + length][1:]
+    period = measure.mean_period(inside, start, start + length)
+
+    errors = measure.first_edge_errors_pct(releases, falls, rises, period)
+    return {
+        "first_edge_error_pct": measure.worst(errors, "gate release"),
+        "period_us": period * 1e6,
+        "gate_releases": len(releases),
+    }
+
+
+def trim_sweep(args, vdd):
+    columns = waves.read_wrdata(args.data, needed=("time", "clk"))
+    rises = edges(columns, "clk", vdd)
+    period = measure.mean_period(rises, args.steady_from, columns["time"][-1])
+    return {"period_us": period * 1e6}
 
 
 def logic_level(value, vdd):
@@ -233,7 +262,8 @@ def flop(args, vdd):
 
 CAL_VECTORS = ("time", "clk", "done", "gate") + tuple(f"trim{bit}" for bit in range(measure.TRIM_BITS))
 CDR_VECTORS = CAL_VECTORS + ("din", "data", "q", "i_vdda", "i_iref")
-BENCHES = {"cdr": cdr, "cal": cal, "cal_data": cal_data, "drift": drift, "pdn": pdn, "flop": flop}
+BENCHES = {"cdr": cdr, "cal": cal, "cal_data": cal_data, "drift": drift, "pdn": pdn, "flop": flop,
+           "core": core, "trim_sweep": trim_sweep}
 
 
 def main(argv=None):

@@ -3,10 +3,6 @@ Barsync cal bench
 * cal.sp   enable and calibration with din idle
 * ==============================================================================
 
-.include $ROOT/spice/ring_osc.sp
-.include $ROOT/spice/delay_block.sp
-.include $ROOT/spice/edge_detector.sp
-.include $ROOT/spice/gated_core.sp
 .include $ROOT/spice/cal_logic.sp
 .include $ROOT/spice/barsync.sp
 .include $ROOT/benches/fixtures.sp

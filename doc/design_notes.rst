@@ -395,6 +395,98 @@ cal_data, two calibrations in one deck, runs outside CI by make cal_data,
 as the review of the changed plan allows (finding C4). The CPU of each bench
 is listed in section 2.
 
+1.13 Estimated wire loads fail LVS
+---------------------------------
+
+Failure: the first LVS of the drawn core through the sign-off command failed
+on the cparasitic capacitors (2 fF on each cs_stage output, 1 to 2 fF inside
+sq_buf and on gate and gate_b) that stood in the leaf schematics for wiring.
+
+Cause: an ideal capacitor has no drawn device to match.
+
+Fix: the estimated loads are gone from cs_stage, sq_buf and edge_xnor, and
+every whole-circuit bench now simulates gated_core from its Magic extraction
+(signoff/barsync.toml gives gated_core its layout key). A schematic run
+(signoff sim --schematic) therefore lacks the wiring and is not used for any
+figure.
+
+1.14 Ring period 9 % long on the extracted core
+-----------------------------------------------
+
+Failure: the trim_sweep bench at tt and code 22 gave 9.906 µs on the
+schematic (with its estimated loads) and 10.825 µs on the first extraction.
+
+Cause: the drawn wiring adds 22, 22 and 53 fF to the ring nodes o1, o2 and
+o3 (773 fF over the whole core), where the schematic carried 2 fF. Every net
+of the first cut has its own metal4 track along the whole row, and o3 runs
+from the third stage back to the first and on to the squarer at the end of
+the row.
+
+Fix: the cap_cmim plate of cs_stage went from 15.6 µm to 14.8 µm square in
+the schematic and the layout script together (9.840 µs at code 22). o3 still
+carries about 35 fF more than o1 and o2, so the stages are not equally loaded.
+A compact layout with the squarer beside the third stage would remove that.
+
+1.15 First edge over mismatch above 5 %
+---------------------------------------
+
+Failure: the core bench (first_edge_core.sp, tt, code 32, extracted core,
+ten mismatch samples with fixed seeds) gave a first-edge error of 0.11 to
+5.86 % (sigma 1.83 %) and ring periods of 8.57 to 10.26 µs (sigma 0.6 µs),
+against the review's estimate of 0.9 % sigma (finding C5).
+
+Cause: the starving devices (NMOS 1 × 2 µm, PMOS 2 × 2 µm) run at about
+140 nA in weak inversion, where the current mismatch is gm/Id times the
+threshold mismatch, and the output diodes of bias_trim (NMOS 1 × 2 µm and the
+0.71 × 2 µm copy that feeds the vbp diode) add a mismatch common to all
+stages.
+
+Fix: width and length of the starving devices and of the bias diodes were
+doubled, which keeps their ratios: cs_stage NMOS 2 × 4 µm and PMOS 4 × 4 µm,
+the sq_buf limiting devices 8 × 4 µm, the bias_trim diodes 2 × 4 µm (vbn) and
+4 × 4 µm (vbp). The vbp copy is 1.54 × 4 µm, set by a DC operating point at
+tt so that the two diodes carry the same current (145.4 and 145.6 nA at code
+22). The same bench then gave 1.80 to 2.71 % (sigma 0.25 %) and periods of
+8.85 to 10.05 µs (sigma 0.35 µs); the nominal run gave 2.80 % at tt.
+
+1.16 Plate connection lost when the stage widened
+-------------------------------------------------
+
+Failure: after the device change of section 1.15 the core failed DRC
+(TopMetal1 space, 1.64 µm, six places) and LVS (the cap_cmim top plates on
+nets of their own).
+
+Cause: the layout script centred the plate in the cell and dropped the
+output stack at the out column. The wider devices made the cell wider, so the
+out column fell outside the plate, and the TopMetal1 stack stood beside it.
+
+Fix: the plate is placed 2 µm inside its right edge from the out column,
+whatever the cell width, and the script stops with an error if the plate
+does not fit. DRC, LVS and extraction pass through the sign-off command
+(signoff/gated_core.toml).
+
+1.17 No convergence with the single fingers of bias_trim
+---------------------------------------------------------
+
+Failure: with bias_trim drawn and simulated from its Magic extraction, the
+trim_sweep bench at tt stopped at 3.7 µs, in power-down, with "timestep too
+small" at the branch of the reference source, while every node stood still.
+
+Cause: Magic extracts each finger of bias_trim as a device of its own, 369
+in all, 211 of them 1 × 25 µm PMOS units in parallel groups. By hand, the
+same deck failed without the extracted capacitors and with chgtol at 1e-14,
+and ran with abstol at 1e-11 A or with the parallel fingers merged. Newton
+iteration does not settle to the 1 pA current tolerance with that many
+parallel subthreshold devices.
+
+Fix: scripts/merge_parallel.py joins fingers that share all terminals, width
+and length into one device with ng fingers (52 devices, the wiring
+capacitance unchanged), and the configurations name that netlist as
+bias_trim's extraction. The sign-off command matches it against the schematic
+and against Magic's capacitance in every run. Mismatch is drawn for each
+merged device as a whole, which has the same statistics as its fingers drawn
+one by one.
+
 2 Calibration codes and CPU time
 ================================
 
@@ -504,11 +596,12 @@ machine with fewer cores cannot run it inside that time.
 3 Period against the trim code
 ==============================
 
-The period of the ring was read at five codes with the drift-bench circuit
-(bias_trim driven by fixed trim levels, the gated core released at 110 µs,
-the mean of ten periods from the third rising clk edge; Gear at reltol
-1e-4, trtol 1, chgtol 1e-16; ngspice by hand, one thread, about a minute a
-code). The periods are given in µs in the following table.
+The trim_sweep bench (bias_trim at fixed trim levels, the gated core released
+at 110 µs, the mean period from 250 to 400 µs) reads the period at one code.
+make sweep runs it at five codes at tt, ss, ff and the crossing tt, 1.08 V,
+bcs, -40 °C, which has the same C·VDD as ss. The periods of the current
+design (base of 78 units, extracted core, signoff sim of
+benches/crossings.toml) are given in µs in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -519,57 +612,67 @@ code). The periods are given in µs in the following table.
      - 32
      - 48
      - 63
+     - k
+     - code for 9.94 µs
    * - tt, 1.2 V, 27 °C
-     - 14.009
-     - 11.502
-     - 9.771
-     - 8.502
-     - 7.584
+     - 12.800
+     - 10.669
+     - 9.153
+     - 8.017
+     - 7.185
+     - 0.98
+     - 23.1
    * - ss, 1.08 V, -40 °C, res and cap bcs
-     - 12.508
-     - 10.267
-     - 8.724
-     - 7.597
-     - 6.784
+     - 10.794
+     - 9.019
+     - 7.758
+     - 6.816
+     - 6.126
+     - 0.95
+     - 7.0
    * - ff, 1.32 V, 85 °C, res and cap wcs
-     - not read (fewer than 13 edges in 300 µs)
-     - 15.051
-     - 12.636
-     - 10.908
-     - 9.680
+     - 17.431
+     - 14.341
+     - 12.190
+     - 10.607
+     - 9.460
+     - 1.03
+     - 56.3
    * - tt, 1.08 V, -40 °C, res and cap bcs (crossing)
-     - 11.637
-     - 9.531
-     - 8.080
-     - 7.019
-     - 6.253
+     - 10.546
+     - 8.771
+     - 7.512
+     - 6.572
+     - 5.884
+     - 0.99
+     - 4.8
 
-From code 16 to 63 the period follows I^-k with k = 0.95 at tt, 0.95 at ss,
-1.01 at ff and 0.97 at the crossing, where I is proportional to 70 + code.
-So the period follows 1/I closely at every corner, and the k of about 1.3 at
-ss and 0.6 at ff that the first landing inferred came from comparing the
-codes found at the corner temperatures with code-32 periods from the drift
-bench's 27 °C record (8.28 µs at ss and 11.49 µs at ff). At the corner
-temperatures the code-32 period is 8.72 µs at ss and 12.64 µs at ff: the
-ring is slower at -40 °C than at 27 °C at ss, and 10 % slower at 85 °C than
-at 27 °C at ff (drift bench), so ff is the slowest CI corner and the codes sit
-high in the range. The period of 9.94 µs that the threshold of 318 counts
-asks for falls, by interpolation, near code 19 at ss, 30 at tt and 59 to 60
-at ff (periods of
-9.902 µs at code 60 and 10.215 µs at code 56), a span that needs 1.45 times
-the current across the corners.
+From code 16 to 63 the period follows I^-k, with I proportional to 78 +
+code, and k between 0.95 and 1.03 at every condition. The code for the
+period of 9.94 µs that the threshold of 318 counts asks for is interpolated
+in log I. The first landing inferred k of about 1.3 at ss and 0.6 at ff
+because it compared the codes found at the corner temperatures with code-32
+periods from the drift bench's 27 °C record. At its own temperature ff is the
+slowest CI corner: its ring is about 10 % slower at 85 °C than at 27 °C.
 
-Status: the base, the unit and the threshold are not changed yet. The code
-that calibration keeps is the largest one whose count exceeds 318, so the
-trimmed period lies between the decision point, 0.31 to 0.63 % below Tb (one
-count of quantisation, 0.47 % at its middle), and one LSB above it. With the
-period following I^-k, the LSB at code c is k / (70 + c), 1.25 % at code 6
-for k = 0.95 and 1.33 % for k = 1.01, so the worst error stays within
-1.5 % with the architecture's terms for count quantisation, DNL and jitter
-(0.16, 0.30 and 0.10 %) up to an LSB of 1.41 %. The measured slope therefore
-asks for no smaller unit, only for centring: a base of about 78 units at the
-same unit would move the codes near 11, 22 and 51 at ss, tt and ff, with more
-than 6 codes at each end and an LSB of at most 1.2 %.
+The span between the shortest and the longest condition is fixed by the unit
+(51.5 codes from the crossing to ff), and the base only moves it. The first
+sweep (base of 70, schematic with estimated wire loads, by hand) put the codes
+near 19, 30 and 59 to 60 at ss, tt and ff. A base of 78 units at the same unit
+centres ss and ff, with about 7 codes to spare at each end before mismatch.
+The crossing keeps 4.8 codes, within the 4 that trim_margin asks but not the 6
+of the plan. The extracted core and the device change of section 1.15 widened
+the span from 1.45 to 1.58 times the current between ss and ff: the ss ring
+became 4.5 % faster and the ff ring 4 % slower than on the first schematic.
+
+The code that calibration keeps is the largest one whose count exceeds 318,
+so the trimmed period lies between the decision point, 0.31 to 0.63 % below
+Tb (one count of quantisation), and one LSB above it. The LSB at code c is
+k / (78 + c): 1.12 % at ss near code 7 and 1.19 % at the crossing near code 5.
+The worst error is then the LSB less 0.31 %, plus the architecture's terms for
+DNL and for jitter and settling (0.30 and 0.10 %), 1.28 % at most against the
+1.5 % limit. No smaller unit and no other threshold are needed. A unit about
+10 % larger would keep 6 codes at the crossing as well, at an LSB of 1.31 %.
 
 4 Settings against a reference run
 ==================================

@@ -40,12 +40,12 @@ The findings are listed in the following table.
      - The trim range did not cover the untrimmed spread (B of 110), so the
        code clamped at 63 with 3 to 4 % error.
      - blocker
-     - B of 70 with the typical period near code 30, unit mirrors of at least
+     - B of 78 with the typical period near code 23, unit mirrors of at least
        47 um² (NMOS) for the DNL budget.
-     - trim_margin and period_error at tt, ss and ff (cdr bench in CI), and
-       the sweep of the period against the code (design notes, section 3).
-       The crossings are not run yet.
-     - partly, crossings not run
+     - trim_margin and period_error at tt, ss and ff (cdr bench in CI), the
+       trim_sweep bench (make sweep, design notes, section 3) and make
+       crossings (doc/crossings.rst).
+     - yes
    * - R3
      - CI corners with passives crossed the wrong way cancelled the period
        spread, so trim_margin could not fail.
@@ -87,9 +87,10 @@ The findings are listed in the following table.
      - The extracted-core rows had no configuration to run them.
      - major
      - gated_core gets a layout key and an analog configuration once drawn.
-     - layout/gated_core.tcl draws a first cut (design notes, section 5);
-       the analog configuration is not built yet, listed in signoff/pending.
-     - partly
+     - signoff/gated_core.toml: DRC, LVS and extraction of gated_core and
+       bias_trim, row first_edge_core at tt, ss and ff; every whole-circuit
+       row of signoff/barsync.toml runs on both extractions.
+     - yes
    * - R8
      - A slow ring loses the last bit of a run earlier than the plain formula
        says, because the ring is cleared at the din edge.
@@ -101,8 +102,8 @@ The findings are listed in the following table.
      - 0.25 pF per node at 140 nA gave Tck of 6.4 µs.
      - minor
      - The node capacitance was sized by simulation for 10 µs at code 30.
-     - drift bench: row untrimmed_period holds period_code32_us at tt, 27 °C,
-       to 9.7 to 10.3 µs.
+     - drift bench: row untrimmed_period holds period_room_us (code 22, the
+       typical trimmed code, tt, 27 °C, extracted core) to 9.7 to 10.3 µs.
      - yes
    * - S1
      - first_edge covered the release that starts calibration, at an untrimmed
@@ -169,11 +170,11 @@ fix taken and the test or run that covers each.
      - The trim range at ff kept exactly 4 codes before mismatch, and the
        period follows the bias current unevenly across the corners.
      - major
-     - Not fixed yet: a sweep of the period against the code at the corners
-       and a new base, unit and threshold.
-     - trim_margin at every corner, trim_margin_mismatch; the sweep bench is
-       not built yet.
-     - partly
+     - The sweep of the period against the code at the corners (k of 0.95
+       to 1.03) set the base at 78 units, which centres ss and ff.
+     - trim_margin at every corner, trim_margin_mismatch, and the
+       trim_sweep bench (design notes, section 3).
+     - yes
    * - L5
      - The leaf schematics were written by Python generators, so the
        schematic was an output and not the source.
@@ -215,13 +216,15 @@ the following table.
        the 1.5 % budget, and the threshold of 318 counts sits 0.47 % below
        320, not half an LSB.
      - major
-     - Not fixed yet. The sweep of the period against the code (design
-       notes, section 3) measured k of 0.95 to 1.01 at every corner: the
-       asymmetry came from the corner temperatures, not the slope. The base,
-       unit and threshold are still to be set from it.
+     - The sweep of the period against the code (design notes, section 3)
+       measured k of 0.95 to 1.03 at every condition: the asymmetry came from
+       the corner temperatures, not the slope. The base is 78 units at the
+       same unit and the threshold stays at 318; the worst error at the
+       measured slope is 1.28 %. The crossing tt, 1.08 V, bcs, -40 °C keeps
+       4.8 codes, not 6.
      - The sweep table in the design notes; trim_margin and period_error at
        every corner and over mismatch.
-     - partly
+     - yes
    * - C2
      - The release that starts calibration lies 7.5 to 8.6 % of Tb from
        Tb/2 at an untrimmed code, so first_edge could never pass with it.
@@ -258,5 +261,7 @@ the following table.
      - major
      - A row of the project's own on the core deck with ten mismatch
        samples, in signoff/gated_core.toml.
-     - Not built yet: signoff/gated_core.toml comes with the drawn core.
-     - no
+     - Row first_edge_core_mismatch of signoff/gated_core.toml (core bench,
+       ten samples at tt). It failed at 5.86 % with the first starving
+       devices, so they were enlarged (design notes, section 1.15).
+     - yes

@@ -26,16 +26,16 @@ set tracks(top)    7
 # Columns of each leaf: name, type, w, l, drain, gate, source, as in
 # build/xschem/<cell>.spice. Bulk goes to the rail of its type.
 set devices(cs_stage) {
-    MPS  pmos  2     2     psource  vbp     vdd
-    MNS  nmos  1     2     nsource  vbn     vss
+    MPS  pmos  4     4     psource  vbp     vdd
+    MNS  nmos  2     4     nsource  vbn     vss
     MPI  pmos  0.6   0.13  out      in      psource
     MNI  nmos  0.3   0.13  out      in      nsource
     MPR  pmos  0.3   0.13  out      set_b   vdd
     MNR  nmos  0.15  0.13  out      clr     vss
 }
 set devices(sq_buf) {
-    MPL  pmos  4     2     psource  vbp     vdd
-    MNL  nmos  4     2     nsource  vbn     vss
+    MPL  pmos  8     4     psource  vbp     vdd
+    MNL  nmos  8     4     nsource  vbn     vss
     MPI  pmos  0.15  0.13  first    in      psource
     MNI  nmos  0.15  0.39  first    in      nsource
     MPH  pmos  0.15  0.13  psource  en      vdd
@@ -337,17 +337,22 @@ proc draw_leaf {cell {min_width 0}} {
 # The cap_cmim load sits above the vdd rail. Its top plate comes down to the
 # out column through a stack, its bottom plate to the vss rail through a
 # metal5 strap at the left.
-set cap_size   15.6
-set cap_reach  8.4
+set cap_size   14.8
+set cap_reach  [expr {$cap_size / 2.0 + 0.6}]
 lassign [draw_leaf cs_stage [expr {2 * $cap_reach + 2 * $margin}]] stage_width stage_columns
 cellname delete scratch
 load cs_stage
-set cap_x [snap [expr {$stage_width / 2.0}]]
+set out_x    [dict get $stage_columns out]
+# The plate sits over the out column, 2 um inside its right edge, so the stack
+# lands on the top plate however wide the devices make the cell.
+set cap_x [snap [expr {min($out_x - $cap_size / 2.0 + 2.0, $stage_width - $cap_reach - $margin)}]]
+if {$cap_x - $cap_reach < $margin} {
+    error "cs_stage: the cap_cmim plate does not fit left of the out column"
+}
 set cap_y [snap [expr {$vdd_top + 3.0 + $cap_reach}]]
 place [kit_cell cs_stage cap_cmim w $cap_size l $cap_size] $cap_x $cap_y
 identify C1
 
-set out_x    [dict get $stage_columns out]
 set stack_y  [expr {$vdd_top + 1.2}]
 wire metal3 $wire_width $out_x $track_y(top,0) $out_x $stack_y
 via cs_stage metal3 metal6 $out_x $stack_y
@@ -432,6 +437,11 @@ foreach net $core_nets {
     if {$net in $core_ports} {
         set left $core_left
         label_port $net metal4 [expr {$core_left + 0.1}] $core_track($net)
+    } else {
+        # inner nets keep their schematic names for probes in the extraction
+        set label_x [snap [expr {$left + 0.1}]]
+        box values $label_x [snap $core_track($net)] $label_x [snap $core_track($net)]
+        label $net center metal4
     }
     wire metal4 $wire_width $left $core_track($net) [lindex $xs end] $core_track($net)
 }

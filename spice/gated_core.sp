@@ -13,4 +13,8 @@ Xdetect  din  ddin  osc_en done  gate gate_b  vdd vss  edge_detector
 * ring
 Xring    gate gate_b  vbp vbn  clk  vdd vss  ring_osc
 
+* row-end dummies, output held low and both starving devices off
+Xdummy_left   vss dummy_left   vdd vdd  vdd vss  vdd vss  cs_stage
+Xdummy_right  vss dummy_right  vdd vdd  vdd vss  vdd vss  cs_stage
+
 .ends gated_core

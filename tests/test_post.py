@@ -202,3 +202,51 @@ def test_flop_rejects_missing_edges(tmp_path):
         post.BENCHES["flop"](post.argparse.Namespace(
             data=str(flop_record(tmp_path / "a.dat", 5)), sharp=str(flop_record(tmp_path / "b.dat", 6)),
             clock_edges=6), VDD)
+
+
+# ---------------------------------------------------------------- core
+def core_record(path, period=9e-6, offsets=(0.0, 0.0, 0.0), released=True):
+    """gate released at 200, 230 and 260 us; the last release runs 100 us."""
+    releases = [200e-6, 230e-6, 260e-6]
+    stops = [225e-6, 255e-6, 360e-6]
+    gate, clk = Signal(0, [(110e-6, 1), (150e-6 + 1e-6, 0)]), Signal(0)
+    for release, stop, offset in zip(releases, stops, offsets):
+        if released:
+            gate.set(release, 1)
+        rise = release + period / 2 + offset
+        while rise < stop - period / 2:
+            clk.set(rise, 1)
+            clk.set(rise + period / 2, 0)
+            rise += period
+        gate.set(stop, 0)
+    grid = sorted({0.0, 400e-6} | {t + e for s in (gate, clk) for t in s.times for e in (0.0, EDGE)}
+                  | {k * 1e-6 for k in range(400)})
+    with open(path, "w") as handle:
+        handle.write("time clk gate\n")
+        for t in grid:
+            handle.write(f"{t:.12e} {clk.at(t):.6e} {gate.at(t):.6e}\n")
+    return path
+
+
+def core_figures(path):
+    args = post.argparse.Namespace(data=str(path), release_at=150e-6)
+    return post.BENCHES["core"](args, VDD)
+
+
+def test_core_known_offset(tmp_path):
+    result = core_figures(core_record(tmp_path / "core.dat", offsets=(0.18e-6, 0.0, 0.0)))
+    assert result["period_us"] == pytest.approx(9.0, rel=1e-4)
+    assert result["first_edge_error_pct"] == pytest.approx(2.0, abs=0.01)
+    assert result["gate_releases"] == 3
+
+
+def test_core_picks_the_worst_release_in_either_order(tmp_path):
+    early = core_figures(core_record(tmp_path / "a.dat", offsets=(0.27e-6, 0.09e-6, 0.0)))
+    late = core_figures(core_record(tmp_path / "b.dat", offsets=(0.09e-6, 0.27e-6, 0.0)))
+    assert early["first_edge_error_pct"] == pytest.approx(3.0, abs=0.01)
+    assert late["first_edge_error_pct"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_core_rejects_a_record_without_releases(tmp_path):
+    with pytest.raises(post.measure.MeasureError):
+        core_figures(core_record(tmp_path / "core.dat", released=False))

@@ -66,13 +66,14 @@ C {devices/lab_pin.sym} 780 -870 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 740 -840 0 0 {name=l26 lab=pref}
 C {devices/lab_pin.sym} 780 -810 0 1 {name=l27 lab=pref}
 C {devices/lab_pin.sym} 780 -840 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -640 0 0 {name=MBASE l=25u w=70u ng=70 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -640 0 0 {name=MBASE l=25u w=78u ng=78 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -670 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 740 -640 0 0 {name=l30 lab=pref}
 C {devices/lab_pin.sym} 780 -610 0 1 {name=l31 lab=vbn}
 C {devices/lab_pin.sym} 780 -640 0 1 {name=l32 lab=vdd}
-T {70 and 70 units put 100 nA into the
-vbn diode at code 0, so B is 70.} 820 -760 0 0 0.18 0.18 {}
+T {78 units against the 70-unit diode put
+111 nA into vbn at code 0, so B is 78.
+It centres the codes found at ss and ff.} 820 -760 0 0 0.18 0.18 {}
 T {Unit 1u x 25u is sized for the 3-sigma DNL budget at the MSB step. Weights are set by w and ng.} 1140 -960 0 0 0.18 0.18 {}
 T {bit 0} 1160 -910 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -840 0 0 {name=MU0 l=25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -247,12 +248,12 @@ C {devices/lab_pin.sym} -20 -50 0 0 {name=l158 lab=en}
 C {devices/lab_pin.sym} 20 -20 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l160 lab=vss}
 T {output diodes} 240 -280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -50 0 0 {name=MVBN l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -50 0 0 {name=MVBN l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -80 0 1 {name=l161 lab=vbn}
 C {devices/lab_pin.sym} 280 -50 0 0 {name=l162 lab=vbn}
 C {devices/lab_pin.sym} 320 -20 0 1 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 320 -50 0 1 {name=l164 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -190 0 0 {name=MVBP l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -190 0 0 {name=MVBP l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -220 0 1 {name=l165 lab=vdd}
 C {devices/lab_pin.sym} 500 -190 0 0 {name=l166 lab=vbp}
 C {devices/lab_pin.sym} 540 -160 0 1 {name=l167 lab=vbp}
@@ -262,12 +263,12 @@ C {devices/lab_pin.sym} 760 -220 0 1 {name=l169 lab=vbp}
 C {devices/lab_pin.sym} 720 -190 0 0 {name=l170 lab=en_b}
 C {devices/lab_pin.sym} 760 -160 0 1 {name=l171 lab=nmir}
 C {devices/lab_pin.sym} 760 -190 0 1 {name=l172 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -50 0 0 {name=MMIRN l=2u w=0.71u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -50 0 0 {name=MMIRN l=4u w=1.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 760 -80 0 1 {name=l173 lab=nmir}
 C {devices/lab_pin.sym} 720 -50 0 0 {name=l174 lab=vbn}
 C {devices/lab_pin.sym} 760 -20 0 1 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 760 -50 0 1 {name=l176 lab=vss}
-T {0.71u makes the vbp diode current equal to
+T {1.54u makes the vbp diode current equal to
 the vbn diode current. The copy sits at
 vbp, where DIBL adds about 30 %.} 800 0 0 0 0.18 0.18 {}
 T {power-down clamps} -60 100 0 0 0.3 0.3 {}

@@ -16,12 +16,13 @@ C {devices/ipin.sym} -400 -230 0 0 {name=p6 lab=vbn}
 C {devices/iopin.sym} -400 -200 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 -170 0 0 {name=p8 lab=vss}
 T {starved inverter} -120 -450 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=MPS l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=MPS l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l1 sig_type=std_logic lab=psource}
 C {devices/lab_pin.sym} -20 -320 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -320 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {1:1 mirror of the PMOS diode in bias_trim} 60 -335 0 0 0.2 0.2 {}
+T {1:1 mirror of the PMOS diode in bias_trim, long and wide
+because its mismatch moves the first edge} 60 -335 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -220 0 0 {name=MPI l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=l5 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -20 -220 0 0 {name=l6 sig_type=std_logic lab=in}
@@ -34,12 +35,12 @@ C {devices/lab_pin.sym} -20 -100 0 0 {name=l10 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l11 sig_type=std_logic lab=nsource}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {small input pair, a few fF on the previous node} 60 -115 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNS l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNS l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l13 sig_type=std_logic lab=nsource}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {1:1 mirror of the NMOS diode in bias_trim} 60 -15 0 0 0.2 0.2 {}
+T {1:1 mirror of the NMOS diode in bias_trim, 8 um2 for matching} 60 -15 0 0 0.2 0.2 {}
 T {reset} 400 -450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -320 0 0 {name=MPR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -290 0 1 {name=l17 sig_type=std_logic lab=out}
@@ -53,11 +54,8 @@ C {devices/lab_pin.sym} 480 -200 0 0 {name=l22 sig_type=std_logic lab=clr}
 C {devices/lab_pin.sym} 520 -170 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 -200 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {timing load} 400 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C1 model=cap_cmim w=15.6u l=15.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C1 model=cap_cmim w=14.8u l=14.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 1 {name=l25 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 500 30 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {15.6u x 15.6u plate, Tck = 10 us at 143 nA} 540 -15 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -30 0 1 {name=l27 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 800 30 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {estimated wire load of out} 840 -15 0 0 0.2 0.2 {}
+T {14.8u x 14.8u plate, sized with the drawn
+wiring of 22 to 53 fF for Tck = 10 us at code 22} 540 -15 0 0 0.2 0.2 {}

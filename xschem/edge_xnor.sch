@@ -131,10 +131,3 @@ C {devices/lab_pin.sym} 1620 -230 0 1 {name=l85 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l86 sig_type=std_logic lab=gate_b}
 C {devices/lab_pin.sym} 1620 -170 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -200 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -30 0 1 {name=l89 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1800 30 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 -30 0 1 {name=l91 sig_type=std_logic lab=gate_b}
-C {devices/lab_pin.sym} 2000 30 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {estimated wire loads to the ring} 1800 60 0 0 0.2 0.2 {}

@@ -15,7 +15,7 @@ C {devices/ipin.sym} -400 -260 0 0 {name=p5 lab=vbn}
 C {devices/iopin.sym} -400 -230 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -200 0 0 {name=p7 lab=vss}
 T {limited inverter} -120 -450 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=MPL l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=MPL l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l1 sig_type=std_logic lab=psource}
 C {devices/lab_pin.sym} -20 -320 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l3 sig_type=std_logic lab=vdd}
@@ -36,7 +36,7 @@ T {three times minimum length puts the switch point near 0.5 V,} 60 -15 0 0 0.2 
 T {where the first clk edge after release lands at Tck/2} 60 5 0 0 0.2 0.2 {}
 T {One long device replaces a stack of three, whose inner nodes floated} 60 45 0 0 0.2 0.2 {}
 T {while the input was low and stopped transient runs.} 60 65 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNL l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNL l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l13 sig_type=std_logic lab=nsource}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l15 sig_type=std_logic lab=vss}
@@ -74,10 +74,6 @@ C {devices/lab_pin.sym} 820 -230 0 1 {name=l33 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l34 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 100 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 800 70 0 1 {name=l37 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 800 130 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {estimated wire load of out} 840 85 0 0 0.2 0.2 {}
 
 T {sharpening chain} 1100 -450 0 0 0.3 0.3 {}
 T {The current-limited first stage crosses mid-rail in about 100 ns. Two plain
@@ -105,10 +101,3 @@ C {devices/lab_pin.sym} 1520 -230 0 1 {name=l51 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1480 -200 0 0 {name=l52 sig_type=std_logic lab=second}
 C {devices/lab_pin.sym} 1520 -170 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 -200 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 100 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 70 0 1 {name=l55 sig_type=std_logic lab=first}
-C {devices/lab_pin.sym} 1200 130 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 100 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1500 70 0 1 {name=l57 sig_type=std_logic lab=second}
-C {devices/lab_pin.sym} 1500 130 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {estimated wire loads inside the cell} 1240 85 0 0 0.2 0.2 {}

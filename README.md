@@ -38,11 +38,11 @@ The sources are arranged as follows.
 | xschem/ | leaf cells cs_stage, sq_buf, edge_xnor, bias_trim |
 | spice/ | hand-written assembly: ring_osc, delay_block, edge_detector, gated_core, cal_logic (d_cosim), barsync |
 | rtl/ | cal_logic in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice testbenches cdr, cal, cal_data, drift, pdn, flop (the kit flip-flop alone, a test of the simulator settings) and their fixtures |
-| layout/ | gated_core drawn by one Magic script with the kit's device generators (first cut) |
+| benches/ | ngspice testbenches cdr, cal, cal_data, drift, pdn, flop (the kit flip-flop alone, a test of the simulator settings), first_edge_core (the core alone), trim_sweep, and their fixtures |
+| layout/ | gated_core and bias_trim, each drawn by one Magic script with the kit's device generators (first cuts) |
 | barsync/ | measurement code of the benches (Python) |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | pytest tests, and test inputs in tests/cases/ |
+| signoff/ | sign-off configurations of the CDR and of the drawn blocks, locked limits and the pending list |
+| tests/ | pytest tests, test inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | design review and design notes |
 
 ## 2 Results
@@ -108,11 +108,13 @@ The other targets are listed in the following table.
 | make typ | whole CDR at tt: enable, calibration and a 64-bit packet; prints trim code, period error and bit errors |
 | make cal CORNER=ss VDD=1.08 T=-40 | the cdr bench at one corner (tt, ss, ff) and condition inside 1.08 to 1.32 V and −40 to 85 °C; prints the same figures as make typ |
 | make cal_data | calibration quiet and under PRBS data on din at tt (finding R6); outside CI, about 1.5 hours of one core |
-| make core | draws gated_core into build/layout (make core-png renders doc/gated_core_layout.png) |
+| make core | draws gated_core and bias_trim into build/layout and makes bias_trim's merged extraction (make core-png renders doc/gated_core_layout.png) |
+| make sweep | period against the trim code at tt, ss, ff and the crossing tt, 1.08 V, −40 °C; outside CI |
+| make crossings | trim range, core first edge and power-down at the nine crossings, written to doc/crossings.rst; outside CI |
 | make test | pytest and sign-off |
 
 ## 4 Sign-off
 
-The project needs the `signoff` command of this machine. It runs the benches at the corners of signoff/barsync.limits.toml, a copy of the locked limits, and judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints, so the IP is not signed off while a row stands there.
+The project needs the `signoff` command of this machine. signoff/barsync.toml runs the whole-circuit benches at the corners of signoff/barsync.limits.toml, a copy of the locked limits, on the extractions of the drawn gated_core and bias_trim, and judges every row. signoff/gated_core.toml checks DRC, LVS and extraction of both drawn blocks and runs the core alone (row first_edge_core of signoff/gated_core.limits.toml, and a mismatch row of the project's own). The two planted faults (tests/faults/) must be caught by the power-down row and by the LVS of gated_core. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints, so the IP is not signed off while a row stands there.
 
 The benches run under Gear integration at reltol 1e-4, trtol 1 and chgtol 1e-15 with a 100 ns maximum step. The default chgtol lets a latch inside a kit cell flip in one step unseen, so the receiver flip-flop changed q with clk low (Barsync design notes, sections 1.10 and 1.11); the flop bench keeps the kit flip-flop alone as a test of those settings.
