@@ -109,21 +109,23 @@ cal_data: all
 SWEEP_CORNERS := tt ss ff tt_low_cold
 CROSSINGS     := ss_wcs ff_bcs ff_low tt_high_cold tt_high_hot tt_low_cold tt_low_hot sf fs
 JOBS          ?= 4
+comma         := ,
+space         := $(subst ,, )
 
 .PHONY: sweep crossings
 sweep: all
-	@set -o pipefail; for corner in $(SWEEP_CORNERS); do \
-	  signoff sim benches/crossings.toml trim_sweep --corner $$corner --at code=0,16,32,48,63 \
-	      -j $(JOBS) --out $(BUILD)/sweep/$$corner | grep 'period_us' || exit 1; \
-	done
+	@set -o pipefail; \
+	signoff sim benches/crossings.toml trim_sweep --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) \
+	    --at code=0,16,32,48,63 -j $(JOBS) --out $(BUILD)/sweep | grep 'period_us'
 
+# The rows judge the crossings by the CI corners' limits, so a missed row
+# (power-down at 85 C, say) does not stop the table. A run that prints no
+# figure does: the table script fails on it.
 crossings: all
-	@set -o pipefail; for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml trim_sweep --corner $$corner --at code=0,63 \
-	      -j $(JOBS) --out $(BUILD)/crossings/$$corner/sweep | tee $(BUILD)/crossings-$$corner.log || exit 1; \
-	  signoff sim benches/crossings.toml core pdn --corner $$corner \
-	      -j $(JOBS) --out $(BUILD)/crossings/$$corner/blocks | tee -a $(BUILD)/crossings-$$corner.log || exit 1; \
-	done
+	-signoff sim benches/crossings.toml trim_sweep --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	    --at code=0,63 -j $(JOBS) --out $(BUILD)/crossings/sweep > $(BUILD)/crossings-sweep.log 2>&1
+	-signoff sim benches/crossings.toml core pdn --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	    -j $(JOBS) --out $(BUILD)/crossings/blocks > $(BUILD)/crossings-blocks.log 2>&1
 	python3 scripts/crossings_table.py $(CROSSINGS)
 
 check-condition:

@@ -30,10 +30,10 @@ xdut din enable clk_ref iref clk data done trim0 trim1 trim2 trim3 trim4 trim5
 + vdda vddd 0 barsync
 xrx  clk data q vbench 0 receiver
 
-* The run ends at 0.9 ms, before clk_ref stops: done comes near 730 us, which
-* leaves more than ten periods after done + 2 Tb for the trimmed period, and
-* every 0.1 ms of clk_ref costs about five minutes of CPU.
-.tran 1u 0.9m 0 100n
+* The run ends at 0.85 ms, before clk_ref stops: done comes 690 to 750 us
+* after enable, which leaves at least seven periods after done + 2 Tb for the
+* trimmed period, and every 0.1 ms of clk_ref costs about six minutes of CPU.
+.tran 1u 0.85m 0 100n
 
 .control
 save v(clk) v(done) v(xdut.xcore.gate)

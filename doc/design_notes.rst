@@ -390,13 +390,13 @@ short core deck right (sections 1.10 and 1.11). Each logic input buffer now
 drives the pins that synthesis of cal_logic puts on its net (42 flip-flop
 clocks on clk_ref, 130 fF with wire; two reset pins on enable, 12 fF; one D
 pin on osc_clk, 5 fF), from the kit's typical Liberty. The cal bench ends at
-0.9 ms, where done near 730 µs leaves more than ten periods to measure.
+0.85 ms, where done at 690 to 750 µs leaves at least seven periods to measure.
 cal_data, two calibrations in one deck, runs outside CI by make cal_data,
 as the review of the changed plan allows (finding C4). The CPU of each bench
 is listed in section 2.
 
 1.13 Estimated wire loads fail LVS
----------------------------------
+----------------------------------
 
 Failure: the first LVS of the drawn core through the sign-off command failed
 on the cparasitic capacitors (2 fF on each cs_stage output, 1 to 2 fF inside
@@ -487,12 +487,35 @@ and against Magic's capacitance in every run. Mismatch is drawn for each
 merged device as a whole, which has the same statistics as its fingers drawn
 one by one.
 
+1.18 Squarer edges above 5 ns on the extracted core
+---------------------------------------------------
+
+Failure: in the CI run on commit e6c0c76 (signoff run inside .ci/run on a
+fresh clone, extracted core and bias) the slowest ddin edge was 5.32 ns at
+ss and 5.03 ns at ff, against the 5 ns of row ddin_edge, and the clk edges
+reached 4.70 ns. The schematic had given 1.2 to 1.8 ns.
+
+Cause: the output inverter of sq_buf (PMOS 0.6 µm, NMOS 0.3 µm) had been
+sized for a flip-flop pin and 2 fF of estimated wire. The drawn ddin and clk
+nets carry 107 and 58 fF, ddin runs along the whole row, and 25 fF of it
+couples to clk.
+
+Fix: the output inverter is three times wider (PMOS 1.8 µm, NMOS 0.9 µm).
+DRC and LVS pass with the same block size. The cdr bench at ss and ff
+(signoff sim, by hand, extracted blocks) then gave ddin edges of 4.31 and
+3.82 ns and clk edges of 3.93 and 3.79 ns, with the same codes, period
+errors, first edges and bit errors as before. The edges still lie above the
+2 ns of the architecture's budget: the gain was far less than the width,
+so the second stage, of minimum devices, now limits the edge into the wider
+gate, and a chain that widens stage by stage would be the next step.
+
 2 Calibration codes and CPU time
 ================================
 
-The whole-circuit figures of the CI run on commit ad9374d (signoff run
-inside .ci/run on a fresh clone, schematic, Gear at reltol 1e-4, trtol 1,
-chgtol 1e-15) are given in the following table.
+The whole-circuit figures of the CI run on commit e6c0c76 (signoff run
+inside .ci/run on a fresh clone with an empty HOME, extracted gated_core and
+bias_trim, Gear at reltol 1e-4, trtol 1, chgtol 1e-15) are given in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -502,57 +525,63 @@ chgtol 1e-15) are given in the following table.
      - ss
      - ff
    * - trim code (margin)
-     - 29 (29)
-     - 18 (18)
-     - 59 (4)
+     - 22 (22)
+     - 6 (6)
+     - 56 (7)
    * - done after enable
-     - 726.3 µs
-     - 687.8 µs
-     - 732.5 µs
+     - 715.8 µs
+     - 687.5 µs
+     - 724.8 µs
    * - period error after trim
-     - 0.54 %
-     - 0.43 %
-     - 0.19 %
+     - 0.44 %
+     - 0.53 %
+     - 0.15 %
    * - bit errors of the 64-bit packet
      - 0
      - 0
      - 0
    * - first edge after a release in reception, worst of 33
-     - 1.55 %
-     - 1.17 %
-     - 2.73 %
+     - 2.78 %
+     - 0.69 %
+     - 3.47 %
    * - first edge after the calibration release (gates nothing)
-     - 0.07 %
-     - 7.68 %
-     - 16.93 %
+     - 2.15 %
+     - 10.98 %
+     - 15.41 %
    * - slowest clk and ddin edges
-     - 1.49 and 1.24 ns
-     - 1.80 and 1.60 ns
-     - 2.36 and 1.80 ns
+     - 3.98 and 4.75 ns
+     - 4.70 and 5.32 ns
+     - 4.64 and 5.03 ns
    * - q changes away from a rising clk edge
      - 0
      - 0
      - 0
    * - active power, reference included
-     - 1.016 µW
-     - 0.700 µW
-     - 1.640 µW
+     - 1.107 µW
+     - 0.760 µW
+     - 1.827 µW
 
-At ff the code of 59 keeps exactly the 4 codes that the specification asks,
-before mismatch (section 3). The ten mismatch samples of the cal bench at tt
-found margins of 14 to 30 codes and period errors of 0.02 to 0.41 %. In
-that run the pdn bench hit its 5-minute time-out while sharing the cores,
-so its time-outs and those of drift and flop are now 20 minutes; signoff sim
-of pdn then gave 0.769 nA at tt and 34.19 nA at ff.
+The codes match the sweep of section 3 (7.0, 23.1 and 56.3 interpolated).
+The ddin edges at ss and ff missed row ddin_edge, which the wider squarer
+output of section 1.18 mends. The ten mismatch samples of the cal bench at tt
+found codes 18 to 31 (margins 18 to 31), period errors of 0.02 to 0.50 % and
+done 697.8 to 745.5 µs after enable. The drift bench gave 0.51 and 2.04 %
+from 27 °C to -40 and 85 °C at code 22 and a period of 10.044 µs at 27 °C,
+and the pdn bench 0.96 nA at tt and 39.5 nA at ff (stretch limit 50 nA). On
+the core alone (signoff/gated_core.toml, code 32) the first edge was 2.54,
+0.28 and 3.82 % at tt, ss and ff, and 0.99 to 3.02 % over ten mismatch
+samples at tt.
 
-make cal_data (signoff sim, tt, run beside that CI run) found code 29 quiet
-and 30 with PRBS data on din from enable, a shift of one code (row
-calibration_under_data, at most 1), done 724.5 µs after enable and a period
-error of 0.42 % under data (row period_error_under_data, at most 1.5 %).
+make cal_data last ran before the base of 78 units and the drawn blocks
+(schematic, base of 70): code 29 quiet and 30 with PRBS data on din from
+enable, a shift of one code (row calibration_under_data, at most 1), and a
+period error of 0.42 % under data. It has not been repeated on the current
+design.
 
 The CPU time of each bench is given in the following table, read from
-process snapshots a minute apart during that run, in which up to ten
-processes shared the eight cores, so each figure is within about a minute.
+process snapshots and file times during that run, in which other runs
+shared the eight cores for part of the time, so each figure is within a few
+minutes.
 
 .. list-table::
    :header-rows: 1
@@ -564,34 +593,40 @@ processes shared the eight cores, so each figure is within about a minute.
    * - cdr
      - 1.75 ms
      - 8 min
-     - 58 to 59 min
+     - 65 to 66 min
    * - cal
-     - 0.9 ms
+     - 0.9 ms in that run, 0.85 ms now
      - 5 min
-     - about 48 min
-   * - cal_data (outside CI)
-     - two runs of 1.1 ms
-     - none
-     - about 1 h 50 min (make cal_data)
+     - 53 to 61 min
    * - drift
      - two runs of 400 µs
      - 1 min
-     - 1.3 to 2.8 min
+     - 3 to 4.5 min (wall, sharing the cores)
    * - pdn
      - 100 µs
      - 1 min
-     - 3.7 to 3.9 min
+     - 5.5 to 6.5 min (wall, sharing the cores)
    * - flop
      - two runs of 2 ms
      - none
-     - 82 s (the same deck by hand; the CI snapshots missed it)
+     - 1.1 min (wall)
+   * - core (signoff/gated_core.toml)
+     - 440 µs
+     - none
+     - 2.3 min
 
 The clk_ref edges set these times (section 1.12), so the plan's CPU table,
-made before the settings were chosen, is missed by six to ten times. The
-sign-off command runs the three cdr runs and five cal samples first, and the
-other five samples when those end, so a whole CI run on eight cores lasts
-about two cal runs and the build, about 100 minutes against CI's 120. A
-machine with fewer cores cannot run it inside that time.
+made before the settings were chosen, is missed by six to twelve times. The
+extractions added about 10 % to the cdr and cal runs. The sign-off command
+runs the three cdr runs and five cal samples first, and the other five
+samples when those end. In that run the spec check of signoff/barsync.toml
+took 122 minutes and the planted fault another 7, and the whole CI 132
+minutes, with up to six other runs of this work on the same cores for part
+of the time. Against CI's 120 minutes the cal bench now ends at 0.85 ms
+instead of 0.9 ms (about 5 % less CPU), and the planted circuit fault moved
+to signoff/gated_core.toml, whose short runs go alongside the barsync runs;
+a CI run of that change has not been made. A machine with fewer than eight
+cores cannot run CI inside its time.
 
 3 Period against the trim code
 ==============================
@@ -600,8 +635,9 @@ The trim_sweep bench (bias_trim at fixed trim levels, the gated core released
 at 110 µs, the mean period from 250 to 400 µs) reads the period at one code.
 make sweep runs it at five codes at tt, ss, ff and the crossing tt, 1.08 V,
 bcs, -40 °C, which has the same C·VDD as ss. The periods of the current
-design (base of 78 units, extracted core, signoff sim of
-benches/crossings.toml) are given in µs in the following table.
+design (base of 78 units, extracted gated_core and bias_trim, make sweep on
+the working tree after commit e6c0c76) are given in µs in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -615,36 +651,36 @@ benches/crossings.toml) are given in µs in the following table.
      - k
      - code for 9.94 µs
    * - tt, 1.2 V, 27 °C
-     - 12.800
-     - 10.669
+     - 12.798
+     - 10.668
      - 9.153
-     - 8.017
-     - 7.185
-     - 0.98
+     - 8.019
+     - 7.186
+     - 0.97
      - 23.1
    * - ss, 1.08 V, -40 °C, res and cap bcs
-     - 10.794
-     - 9.019
-     - 7.758
-     - 6.816
-     - 6.126
+     - 10.799
+     - 9.024
+     - 7.763
+     - 6.820
+     - 6.129
      - 0.95
      - 7.0
    * - ff, 1.32 V, 85 °C, res and cap wcs
-     - 17.431
-     - 14.341
-     - 12.190
-     - 10.607
-     - 9.460
+     - 17.464
+     - 14.370
+     - 12.215
+     - 10.629
+     - 9.479
      - 1.03
-     - 56.3
+     - 56.6
    * - tt, 1.08 V, -40 °C, res and cap bcs (crossing)
-     - 10.546
-     - 8.771
-     - 7.512
-     - 6.572
-     - 5.884
-     - 0.99
+     - 10.547
+     - 8.774
+     - 7.515
+     - 6.575
+     - 5.886
+     - 0.98
      - 4.8
 
 From code 16 to 63 the period follows I^-k, with I proportional to 78 +
@@ -656,14 +692,15 @@ periods from the drift bench's 27 °C record. At its own temperature ff is the
 slowest CI corner: its ring is about 10 % slower at 85 °C than at 27 °C.
 
 The span between the shortest and the longest condition is fixed by the unit
-(51.5 codes from the crossing to ff), and the base only moves it. The first
+(51.8 codes from the crossing to ff), and the base only moves it. The first
 sweep (base of 70, schematic with estimated wire loads, by hand) put the codes
 near 19, 30 and 59 to 60 at ss, tt and ff. A base of 78 units at the same unit
 centres ss and ff, with about 7 codes to spare at each end before mismatch.
 The crossing keeps 4.8 codes, within the 4 that trim_margin asks but not the 6
 of the plan. The extracted core and the device change of section 1.15 widened
 the span from 1.45 to 1.58 times the current between ss and ff: the ss ring
-became 4.5 % faster and the ff ring 4 % slower than on the first schematic.
+became 4 % faster and the ff ring 5 % slower than on the first schematic.
+The cdr bench in CI found codes 6, 22 and 56 at ss, tt and ff (section 2).
 
 The code that calibration keeps is the largest one whose count exceeds 318,
 so the trimmed period lies between the decision point, 0.31 to 0.63 % below
@@ -673,6 +710,14 @@ The worst error is then the LSB less 0.31 %, plus the architecture's terms for
 DNL and for jitter and settling (0.30 and 0.10 %), 1.28 % at most against the
 1.5 % limit. No smaller unit and no other threshold are needed. A unit about
 10 % larger would keep 6 codes at the crossing as well, at an LSB of 1.31 %.
+
+make crossings ran the trim_sweep, core and pdn benches once at the nine
+crossings of the architecture's verification plan (doc/crossings.rst). The
+code for 9.94 µs lies between 4.8 (tt, 1.08 V, bcs, -40 °C) and 45.9 (tt,
+1.32 V, wcs, 85 °C), the first edge at code 32 between 0.13 and 3.87 %, and
+the power-down current between 0.04 nA and 48.0 nA (ff at 85 °C with bcs
+passives, against the stretch limit of 50 nA at ff). No block stopped working
+there, so no new row was added.
 
 4 Settings against a reference run
 ==================================
@@ -723,28 +768,58 @@ Every bound holds. The shift at ss is larger than the period difference of
 1.8 ns a period would give over the run of 8 equal bits; its cause was not
 traced.
 
-5 Layout of the gated core (first cut)
-======================================
+5 Layout of the drawn blocks (first cuts)
+=========================================
 
 layout/gated_core.tcl draws gated_core with the kit's Magic device
 generators: six identical cs_stage cells in one row and one orientation (a
 dummy at each end, then the three ring stages and the delay stage), each with
-its 15.6 µm cap_cmim plate above the vdd rail so that the plates form a
-matching row, then the two sq_buf cells and edge_xnor. The block measures
-240 × 53 µm. Every device has its own column and every net its own metal2
-track, so the cut is not compact, and the dummies' outputs are left open.
+its 14.8 µm cap_cmim plate above the vdd rail so that the plates form a
+matching row, then the two sq_buf cells and edge_xnor. The dummies are in the
+schematic of gated_core as well, output held low and both starving devices
+off. Every device has its own column and every net its own metal2 track, so
+the cut is not compact. The inner nets carry labels on their metal4 tracks,
+which keeps their schematic names (gate, for one) in the extraction.
+
+layout/bias_trim.tcl draws bias_trim in four rows: the NMOS reference,
+diodes, clamps and inverters; the steering switches, one finger each; the
+other PMOS devices; and the unit array. The array holds all 211 fingers of
+1 × 25 µm (70 of the reference diode, 78 of the base, 63 of the six bits) in
+13 rows of 17 slots, one orientation, placed point-symmetrically about the
+centre slot so that every device has its centroid there and the groups
+interleave along every row. It has no dummy fingers.
 
 .. figure:: gated_core_layout.png
 
    gated_core, first cut (make core-png).
 
-The first cut was checked by hand, outside the sign-off command, which is not
-configured for the core yet: the kit's KLayout deck on one thread, with the
-density rules off because a lone block cannot meet them, found no violation
-in cs_stage, sq_buf, edge_xnor or gated_core, and Netgen matched a Magic
-extraction against the schematic netlists with the two dummy stages added.
-Antenna rules and parasitic extraction were not run. The traps met are listed
-in the following table.
+signoff/gated_core.toml checks both blocks in every CI run. The figures of
+the run on commit e6c0c76 (signoff run, by hand) are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - DRC (kit KLayout deck)
+     - LVS (Magic and Netgen)
+     - Wiring capacitance
+   * - gated_core
+     - 16,254 µm²
+     - no violation
+     - 90 devices, 10 ports match
+     - 938 fF
+   * - bias_trim
+     - 69,461 µm² (480 × 145 µm)
+     - no violation
+     - 52 devices, 12 ports match
+     - 9,769 fF
+
+Density and antenna rules are not run. In bias_trim most of the wiring lies
+on the long metal2 tracks of the array rows, on pref, vbn and the unit
+drains, where it slows only the settling after enable (row bias_settling).
+The traps met while drawing are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -760,10 +835,9 @@ in the following table.
    * - A metal1 wire that runs half its width back past a terminal comes
        0.179 µm from the next contact (M1.b asks 0.18 µm).
      - Each wire starts flush at the terminal centre.
-   * - Magic loses the port flags of a GDS read back, so the extraction has
-       no pins.
-     - The hand extraction read the Magic views that the script saves in
-       build/layout/mag.
-   * - Netgen reports "Circuits match uniquely" even where device sizes
-       differ.
-     - The hand check read the property errors as well.
+   * - A metal3 column of a net with a single track leaves only its via
+       pad, below the minimum metal3 area (M3.d).
+     - Every column of bias_trim is at least 1 µm long.
+   * - Wider devices widened cs_stage and left its out column beside the
+       cap_cmim plate (section 1.16).
+     - The plate is placed from the out column.

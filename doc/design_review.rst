@@ -241,8 +241,9 @@ the following table.
        the maximum step divided by 10 and chgtol 1e-16, at tt and ss: code,
        period error, first edge, done time and clk edge times.
      - The comparison table in the design notes, section 4, from the cdr
-       runs of CI and the reference runs by hand. Not yet repeated on the
-       extracted core, which is not drawn.
+       runs of CI and the reference runs by hand, on the schematic. Not yet
+       repeated on the extracted core: the reference runs of commit e6c0c76
+       were started but stopped unfinished for lack of time.
      - yes, schematic only
    * - C4
      - The whole CI at the rates of the first landing was 175 to 225 CPU
@@ -250,7 +251,7 @@ the following table.
      - major
      - The CPU per bench is restated from measured runs (design notes,
        sections 1.12 and 2); the logic inputs carry their pin loads,
-       chgtol is 1e-15, the cal bench ends at 0.9 ms and cal_data runs
+       chgtol is 1e-15, the cal bench ends at 0.85 ms and cal_data runs
        outside CI by make cal_data.
      - CPU per bench and the wall time of a whole CI run in the design
        notes, section 2.

@@ -45,8 +45,8 @@ set devices(sq_buf) {
     MNE  nmos  0.15  0.13  en_b     en      vss
     MPS  pmos  0.15  0.13  second   first   vdd
     MNS  nmos  0.15  0.13  second   first   vss
-    MPD  pmos  0.6   0.13  out      second  vdd
-    MND  nmos  0.3   0.13  out      second  vss
+    MPD  pmos  1.8   0.13  out      second  vdd
+    MND  nmos  0.9   0.13  out      second  vss
 }
 set devices(edge_xnor) {
     MP1   pmos  0.15  0.13  din_b   din     vdd

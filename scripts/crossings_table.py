@@ -81,8 +81,8 @@ def main(argv=None):
 
     lines = [HEADER.format(target=TARGET_US)]
     for corner in args.corners:
-        sweep = pathlib.Path(args.runs, corner, "sweep", "spec")
-        blocks = pathlib.Path(args.runs, corner, "blocks", "spec")
+        sweep = pathlib.Path(args.runs, "sweep", "spec")
+        blocks = pathlib.Path(args.runs, "blocks", "spec")
         periods = []
         for code in CODES:
             log = sweep / "trim_sweep" / f"{corner}_code_{code:.1f}" / "post.log"

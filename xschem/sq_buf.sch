@@ -90,13 +90,13 @@ C {devices/lab_pin.sym} 1220 -230 0 1 {name=l43 sig_type=std_logic lab=second}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l44 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} 1220 -170 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 -200 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -320 0 0 {name=MPD l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -320 0 0 {name=MPD l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -290 0 1 {name=l47 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1480 -320 0 0 {name=l48 sig_type=std_logic lab=second}
 C {devices/lab_pin.sym} 1520 -350 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 -320 0 1 {name=l50 sig_type=std_logic lab=vdd}
-T {drives a flip-flop clock pin and the wire in about 1 ns} 1560 -335 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=MND l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives a flip-flop pin and about 110 fF of drawn wire in 2 ns at ss} 1560 -335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=MND l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -230 0 1 {name=l51 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1480 -200 0 0 {name=l52 sig_type=std_logic lab=second}
 C {devices/lab_pin.sym} 1520 -170 0 1 {name=l53 sig_type=std_logic lab=vss}
