@@ -151,12 +151,12 @@ EXTRACTED  := $(BUILD)/extracted
 .PHONY: core core-png
 core: $(LAYOUT)/gated_core.gds $(LAYOUT)/bias_trim.gds $(EXTRACTED)/bias_trim_merged.spice
 
-$(LAYOUT)/gated_core.gds: layout/gated_core.tcl
+$(LAYOUT)/gated_core.gds: layout/gated_core.tcl layout/common.tcl
 	@mkdir -p $(@D)
 	$(MAGIC) $< > $(@D)/draw.log 2>&1 || { tail -20 $(@D)/draw.log; exit 1; }
 	@test -f $@ || { echo "layout: $@ not written"; exit 1; }
 
-$(LAYOUT)/bias_trim.gds: layout/bias_trim.tcl
+$(LAYOUT)/bias_trim.gds: layout/bias_trim.tcl layout/common.tcl
 	@mkdir -p $(@D)
 	$(MAGIC) $< > $(@D)/bias_trim.log 2>&1 || { tail -20 $(@D)/bias_trim.log; exit 1; }
 	@test -f $@ || { echo "layout: $@ not written"; exit 1; }

@@ -92,15 +92,7 @@ for {set bit 0} {$bit < 6} {incr bit} {
 set port_order {iref t0 t1 t2 t3 t4 t5 en vbp vbn}
 
 # ---------------------------------------------------------------- helpers
-proc snap {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-               [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # A stub starts flush at the terminal and overshoots only its far end, as a
 # square end at the terminal violates M1.b against the next contact.
@@ -144,15 +136,7 @@ proc device {type w l} {
     set def [kit_cell sg13_lv_$type w $w l $l nf 1 guard 0 topc 1 botc 0 \
                  viasrc 0 viadrn 0 viagate 0]
     if {![info exists shapes($def)]} {
-        load $def
-        select top cell
-        set shape [dict create bbox [box values]]
-        foreach terminal {D G S} {
-            findlabel $terminal
-            dict set shape $terminal [lrange [box values] 0 1]
-        }
-        select clear
-        set shapes($def) $shape
+        device_shape $def
         load $top_cell
     }
     return $def

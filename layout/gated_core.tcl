@@ -103,15 +103,7 @@ set columns(edge_xnor) {din ddin osc_en done gate gate_b din_b ddin_b differ run
 set ports(edge_xnor)   {din ddin osc_en done gate gate_b}
 
 # ---------------------------------------------------------------- helpers
-proc snap {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-               [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # straight wire of the given width between two points on one axis
 proc wire {layer width x1 y1 x2 y2} {
@@ -152,22 +144,6 @@ proc label_port {name layer x y} {
     box values [snap $x] [snap $y] [snap $x] [snap $y]
     label $name center $layer
     port make
-}
-
-# terminal positions and extents of a kit device cell, relative to its origin
-proc device_shape {def} {
-    global shapes
-    if {[info exists shapes($def)]} {return $shapes($def)}
-    load $def
-    select top cell
-    set shape [dict create bbox [box values]]
-    foreach terminal {D G S} {
-        findlabel $terminal
-        dict set shape $terminal [lrange [box values] 0 1]
-    }
-    select clear
-    set shapes($def) $shape
-    return $shape
 }
 
 proc device_def {parent type w l} {
