@@ -170,6 +170,42 @@ $(EXTRACTED)/bias_trim_merged.spice: $(LAYOUT)/bias_trim.gds $(BUILD)/xschem/bia
 core-png: $(LAYOUT)/gated_core.gds
 	klayout -zz -r layout/render.py
 
+# ---------------------------------------------------------------- model
+# Block runs, the model fit and the long streams at each CI corner (Barsync
+# design notes, section 8). A missed row does not stop the figures; a corner
+# that prints none does.
+MODEL_FIGURES := trim_code|t32_us|k|supply_coeff_pct_per_v|temp_coeff_ppm_per_c|period_match_pct|jitter_estimate_ns|longest_run_simulated|longest_run_predicted|stream_bit_errors
+
+.PHONY: model
+model: all
+	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 --out $(BUILD)/model \
+	    > $(BUILD)/model.log 2>&1
+	@for corner in $(CORNERS); do \
+	  log=$(BUILD)/model/spec/model/$$corner/command.log; echo "== model at $$corner"; \
+	  grep -E '^($(MODEL_FIGURES)) = ' $$log 2>/dev/null || { echo "make model: no figures at $$corner (see $$log)"; exit 1; }; \
+	done
+
+# ---------------------------------------------------------------- logic bench
+# the Verilator bench and the Icarus reset test of cal_logic, outside signoff
+.PHONY: logic
+logic:
+	@mkdir -p $(BUILD)/logic
+	@set -o pipefail; python3 scripts/logic_bench.py --work $(BUILD)/logic | tee $(BUILD)/logic.log
+
+# ---------------------------------------------------------------- logic flow
+# cal_logic through the stock OpenROAD flow in build/flow, and a picture of
+# the routed block
+FLOW_GDS := $(BUILD)/flow/orfs/results/ihp-sg13g2/cal_logic/base/6_final.gds
+
+.PHONY: flow flow-png
+flow:
+	@mkdir -p $(BUILD)
+	set -o pipefail; python3 flow/run_flow.py | tee $(BUILD)/flow.log
+
+flow-png:
+	@test -f $(FLOW_GDS) || { echo "make flow-png: run make flow first"; exit 1; }
+	FLOW_GDS=$(FLOW_GDS) FLOW_PNG=doc/cal_logic_layout.png klayout -zz -r flow/layout_png.py
+
 # ---------------------------------------------------------------- tests
 .PHONY: test pytest signoff clean
 test: all pytest signoff
@@ -177,21 +213,27 @@ test: all pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-# The configurations run side by side: the core's short runs fill the cores
-# that the barsync runs leave idle, which keeps CI inside its time limit. The
-# first configuration prints as it runs, the others when they end.
+# The first configuration prints as it runs, the others when they end. The
+# others start once the three cdr runs of the first have ended, or the first
+# itself: until then its long runs fill every core, and the core's short runs
+# would only delay the second wave of cal samples, which sets CI's time.
+# Three cores are left to them then, beside the five cal samples.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_FIRST   := $(firstword $(SIGNOFF_CONFIGS))
+FIRST_NAME      := $(basename $(notdir $(SIGNOFF_FIRST)))
+FIRST_FREED     := $(BUILD)/signoff/$(FIRST_NAME)/spec/cdr/*/post.log
 
 signoff:
 	@mkdir -p $(BUILD)
+	@rm -rf $(BUILD)/signoff-*.status $(BUILD)/signoff/$(FIRST_NAME)
 	@for config in $(filter-out $(SIGNOFF_FIRST),$(SIGNOFF_CONFIGS)); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > $(BUILD)/signoff-$$name.log 2>&1; echo $$? > $(BUILD)/signoff-$$name.status ) & \
+	  ( until [ -f $(BUILD)/signoff-$(FIRST_NAME).status ] || [ $$(ls $(FIRST_FREED) 2>/dev/null | wc -l) -ge 3 ]; do sleep 20; done; \
+	    signoff run -j 3 $$config > $(BUILD)/signoff-$$name.log 2>&1; echo $$? > $(BUILD)/signoff-$$name.status ) & \
 	done; \
-	name=$$(basename $(SIGNOFF_FIRST) .toml); echo "== signoff run $(SIGNOFF_FIRST)"; \
-	set -o pipefail; signoff run $(SIGNOFF_FIRST) 2>&1 | tee $(BUILD)/signoff-$$name.log; \
-	echo $$? > $(BUILD)/signoff-$$name.status; wait
+	echo "== signoff run $(SIGNOFF_FIRST)"; \
+	set -o pipefail; signoff run $(SIGNOFF_FIRST) 2>&1 | tee $(BUILD)/signoff-$(FIRST_NAME).log; \
+	echo $$? > $(BUILD)/signoff-$(FIRST_NAME).status; wait
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  if [ $$config != $(SIGNOFF_FIRST) ]; then echo "== signoff run $$config"; cat $(BUILD)/signoff-$$name.log; fi; \

@@ -13,10 +13,13 @@ vddd   vddd   0 {vdd}
 vbench vbench 0 {vdd}
 
 * ---------------------------------------------------------------- stimulus
-* clk_ref stops after 4000 cycles, at 1 ms
+* clk_ref stops after 3120 cycles, at 0.78 ms, because the trimmed period
+* needs no reference and each 0.1 ms of clk_ref costs about six minutes of
+* CPU. Done came at most 755.5 us into the run over the ten samples, so a
+* sample whose done comes later fails the bench.
 venable enable_source 0 pwl(0 0 10u 0 10.02u {vdd})
 renable enable_source enable 1k
-vclock  clock_source 0 pulse(0 {vdd} 0 2n 2n 123n 250n 4000)
+vclock  clock_source 0 pulse(0 {vdd} 0 2n 2n 123n 250n 3120)
 rclock  clock_source clk_ref 1k
 vdin    din_source 0 0
 rdin    din_source din 10k
@@ -30,9 +33,8 @@ xdut din enable clk_ref iref clk data done trim0 trim1 trim2 trim3 trim4 trim5
 + vdda vddd 0 barsync
 xrx  clk data q vbench 0 receiver
 
-* The run ends at 0.85 ms, before clk_ref stops: done comes 690 to 750 us
-* after enable, which leaves at least seven periods after done + 2 Tb for the
-* trimmed period, and every 0.1 ms of clk_ref costs about six minutes of CPU.
+* The run ends at 0.85 ms, which leaves at least seven periods after
+* done + 2 Tb for the trimmed period.
 .tran 1u 0.85m 0 100n
 
 .control

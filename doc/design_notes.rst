@@ -509,6 +509,23 @@ errors, first edges and bit errors as before. The edges still lie above the
 so the second stage, of minimum devices, now limits the edge into the wider
 gate, and a chain that widens stage by stage would be the next step.
 
+1.19 Done after 1.7 ms with a dead ring
+---------------------------------------
+
+Failure: the logic bench (section 6) ran cal_logic around a ring that never
+starts, and done rose 1732.55 µs after enable, against the 1 ms of row
+done_time.
+
+Cause: each trial window ended only when its count saturated at 1023
+clk_ref cycles, so six trials of a dead ring took six full windows.
+
+Fix: the window ends as soon as the count passes the threshold of 318, with
+the same decision, since a count only grows. The dead ring then gives done
+at 676.55 µs and the slowest running ring of the bench 722.8 µs instead of
+855.55 µs (logic bench, python3 scripts/logic_bench.py, by hand). A running
+ring near Tb ends its too-slow trials a few counts earlier, so the
+whole-circuit done times move by a few µs at most.
+
 2 Calibration codes and CPU time
 ================================
 
@@ -622,11 +639,23 @@ runs the three cdr runs and five cal samples first, and the other five
 samples when those end. In that run the spec check of signoff/barsync.toml
 took 122 minutes and the planted fault another 7, and the whole CI 132
 minutes, with up to six other runs of this work on the same cores for part
-of the time. Against CI's 120 minutes the cal bench now ends at 0.85 ms
-instead of 0.9 ms (about 5 % less CPU), and the planted circuit fault moved
-to signoff/gated_core.toml, whose short runs go alongside the barsync runs;
-a CI run of that change has not been made. A machine with fewer than eight
-cores cannot run CI inside its time.
+of the time. Against CI's 120 minutes the cal bench then ended at 0.85 ms
+instead of 0.9 ms, and the planted circuit fault moved to
+signoff/gated_core.toml. The landing CI of that change passed in 6767 s.
+
+The model, logic and flow benches and two more planted faults add to that
+run, so two more changes were made. The cal bench stops clk_ref at 0.78 ms,
+after 3120 cycles, because the trimmed period needs no reference. Done had
+come at most 755.5 µs into the run over the ten samples (sample 6), so a
+sample whose done comes later fails the bench. Sample 6, run by hand from the
+deck that signoff wrote, with seed 6 and the logic before the window fix of
+section 1.19, gave code 31, done 742.0 µs after
+enable, a period error of 0.08 % and 50 minutes of CPU. The second change is
+that make test starts signoff/gated_core.toml, on three cores, only once the
+three cdr runs of signoff/barsync.toml have ended, because until then the
+barsync runs fill every core and the core's short runs only delayed the
+second wave of cal samples. A machine with fewer than eight cores cannot run
+CI inside its time.
 
 3 Period against the trim code
 ==============================
@@ -841,3 +870,326 @@ The traps met while drawing are listed in the following table.
    * - Wider devices widened cs_stage and left its out column beside the
        cap_cmim plate (section 1.16).
      - The plate is placed from the out column.
+
+6 Calibration logic bench and reset test
+========================================
+
+The command bench logic (scripts/logic_bench.py) builds and runs two
+simulations of rtl/cal_logic.sv in its run folder. Verilator runs a
+self-checking testbench (rtl/tb/cal_logic_tb.sv) on one thread, with a
+behavioural ring inside the testbench only. Its period follows the model's
+equation T(code) = T32·(110/(78 + code))^k, taken at the start of each
+period, and it starts half a period after osc_en plus a seeded phase of up
+to one clk_ref period. Icarus runs the reset test
+(rtl/tb/cal_logic_reset_tb.sv).
+
+The cases of the testbench are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Ring
+     - Count
+   * - Sweep
+     - k of 0.80 to 1.30 in eight steps, T32 set by the code that gives Tb,
+       from −6 to 71
+     - 616
+   * - Threshold
+     - first trial at 318.5 counts, k of 1.00 and 1.30, seeded phases
+     - 16
+   * - Outside the range
+     - T32 of 4 µs and of 15 µs
+     - 3
+   * - Dead ring
+     - never starts
+     - 1
+
+A count is the floor or the ceiling of 8·T/T_ref. A final code is accepted
+when each of its six decisions is possible under that rule: a kept bit
+needs 8·T(trial)/T_ref above 318, and a cleared bit needs it below 319.
+Where the range allows, the period after done must lie between 2 counts
+fast and one LSB less one count slow (one count is 31.25 ns). Done must rise
+within 1 ms of enable, the dead ring included, and trim, done and osc_en
+must hold for 800 cycles. The search must step by 16, 8, 4, 2 and 1 and then
+by 0 or −1, so it never leaves the range. Every failed check counts one in
+bench_failures. The testbench also prints half_lsb_misses, the cases whose
+period lies more than half an LSB and one count from Tb. It gates nothing,
+because the fixed threshold centres only LSBs of 2 to 4 counts (Barsync
+architecture, section 4).
+
+The reset test lowers enable at 28 seeded points in each of two runs, which
+cover every sequencer state, the time after done and the time before the
+first clk_ref edge. Each output bit is sampled at every falling clk_ref edge
+from the second clk_ref edge after enable falls, and reset_unknowns counts
+the bits seen unknown. An enable that is low only by its declaration gives
+Icarus no falling event, so there the first rising clk_ref edge clears the
+reset synchroniser. Note that an enable that rises before any clk_ref edge
+leaves every output unknown in Icarus, as with any edge-triggered
+asynchronous reset. That case is not counted, and Verilator, and so
+d_cosim, is two-state.
+
+After the window fix of section 1.19, python3 scripts/logic_bench.py (by
+hand) gave bench_failures 0, reset_unknowns 0, half_lsb_misses 0 and done
+676.55 µs after enable for the dead ring, in 25 s of CPU, most of it the
+Verilator build. The planted fault (tests/faults/cal_seven_periods.patch,
+a period counter that starts at one, so each window covers seven periods)
+gave 1092 failures in a patched copy.
+
+7 Calibration logic through the stock OpenROAD flow
+===================================================
+
+cal_logic is synthesised from rtl/cal_logic.sv with the slang frontend
+built into Yosys, and placed and routed on ihp-sg13g2 by the stock
+OpenROAD-flow-scripts flow, started by flow/run_flow.py (the flow bench,
+and make flow). The flow repairs timing at the kit's slow (1.08 V, 125 °C)
+and fast (1.32 V, −40 °C) Liberty corners. The routed block is then timed
+once at each corner on its extracted parasitics (flow/timing.tcl), with a
+5 % derate on cell and net delays, early and late.
+
+clk_ref is constrained at 250 ns, with 50 ns input and output delays.
+enable and osc_clk are asynchronous and synchronised inside, so the paths
+from them are false, and the release of the reset synchroniser is timed as
+recovery and removal. Hold repair uses a 0.1 ns margin on top of 0.05 ns of
+hold uncertainty, and setup has 0.2 ns of uncertainty. The flow runs on two
+cores with a fixed seed (OR_SEED 1).
+
+The figures of make flow (by hand, after the window fix of section 1.19)
+are given in the following table. It took 1.65 minutes of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - route_violations
+     - 0
+     - at most 0
+   * - slack_slow_ns
+     - 0.354 ns (hold)
+     - at least 0
+   * - slack_fast_ns
+     - 0.118 ns (hold)
+     - at least 0
+   * - Cells
+     - 279, with 42 flip-flops
+     -
+   * - Cell area
+     - 4304 µm² on a 150 × 150 µm die
+     -
+
+Setup has close to the whole 250 ns period to spare at both corners (198 to
+199 ns in the run before the window fix).
+
+The final timing uses the flow's one set of extraction rules at both
+corners, not maximum RC at slow and minimum RC at fast. LVS of the routed
+block is not run, because the flow's make lvs fails as installed, and the
+GDS is not checked by the kit's KLayout DRC deck.
+
+.. figure:: cal_logic_layout.png
+
+   cal_logic routed by the stock flow (make flow-png).
+
+8 Python model
+==============
+
+The Python model (model/) describes the gated ring in reception with a few
+parameters taken from block runs on the transistors, and receives the long
+streams that no transient can reach. The command bench model (python3 -m
+model.bench) makes the block runs at one corner, on the extracted gated_core
+and bias_trim, fits the model, and prints its figures. make model runs it at
+tt, ss and ff. Every figure of this section is a model figure.
+
+8.1 Period
+----------
+
+The ring period at trim code c, supply V and temperature θ is
+
+.. math::
+
+   T(c, V, θ) = T_{32} \left(\frac{B + 32}{B + c}\right)^{k}
+                \left(1 + a_V (V - V_0)\right) \left(1 + a_T (θ - θ_0)\right)
+
+with B = 78 units, the base of the bias mirror, and V0 and θ0 the supply and
+temperature of the corner. T32 and k are a least-squares line through log T
+against log((B + 32)/(B + c)) over codes 0, 16, 32, 48 and 63. aV and aT come
+from the ratio of two runs at code 32, at V0 ± 0.05 V and θ0 ± 10 °C, so they
+carry nothing of the level. Each block run (benches/model_ring.sp) is the
+circuit of the trim_sweep bench: bias_trim with its trim levels through
+1 kOhm, the gated core with the receiver flip-flop and a kit buffer on clk,
+enable at 10 µs and the ring released at 110 µs. The period is the mean of
+three periods after the 16 µs that the logic waits before it counts.
+
+8.2 Trim search and model match
+-------------------------------
+
+The trimmed code is found on the transistors by the calibration's own search:
+from code 32, bit 5 first, each trial code is a block run, its count is
+8 · T · 4 MHz rounded to the nearest integer (the synchroniser makes the phase
+of the first edge random, and the rounding takes its mean), and a count above
+318 keeps the trial bit. model_match compares the model's period at that code
+with the run there, \|Tmodel − Ttransistor\| / Ttransistor, at most 1 %. The run
+at the trimmed code is held out of the fit: its code is dropped from the sweep
+when it is one of the five, and the supply and temperature runs enter only as
+ratios.
+
+8.3 Edges
+---------
+
+A short deck of the gated core at the trimmed code (benches/model_edges.sp)
+raises done at 115 µs and sends two rising and two falling din edges through
+10 kOhm with 20 ns edges, one bit apart. It gives τd after each direction and
+the first-edge offset ε = (tfirst - trelease - Tck/2) / Tb after each
+direction, with Tck from the block run at the trimmed code. The free-running
+ring before the first din edge gives the slew of its three nodes at
+mid-supply.
+
+8.4 Jitter estimate
+-------------------
+
+ngspice's devices are silent in transient, so the period jitter is an
+estimate from .noise (benches/model_noise.sp). One cs_stage, from its
+schematic netlist, is loaded by a second one and biased by bias_trim at the
+trimmed code, and a DC sweep sets its input so that its output sits at
+mid-supply. The deck runs on the Sparse solver, because KLU breaks .noise, and
+the bench checks that the drain-current noise of each of the four starving and
+input devices is finite and nonzero. The output noise σv is integrated from
+1 kHz to 10 GHz. The period jitter is
+
+.. math::
+
+   σ_T = σ_v \sqrt{\sum_{i=1}^{6} 1 / s_i^2}
+
+over the six transitions of a period, with si the slews of the extracted ring
+nodes at mid-supply, which is σv / s · √6 for equal slews. Held at its
+switching point the stage is a high-gain amplifier whose output pole lies
+near 2 kHz, far below the ring frequency, so this estimate overstates the
+jitter of a switching stage. Note that the stage has no wiring capacitance.
+
+8.5 Long streams
+----------------
+
+model/stream.py receives a seeded 100,000-bit stream whose runs of equal bits
+are 1 to 12 bits long (15,309 runs, 1,314 of them of 12 bits). Each din edge clears the ring, the
+gate releases it τd later, the first rising clk edge follows Tck/2 + ε·Tb
+after the release, and each further edge one period later, with the seeded
+jitter added period by period. Bit i of a run lies in ddin from τd + i·Tb for
+one bit, and the last bit lasts until ddin follows the next din edge. A bit
+is an error unless exactly one rising clk edge falls inside it. The period is
+the model's at the trimmed code after a drift of 10 °C from the corner
+temperature. Both drifts are run, and the worse one inside the specification's
+temperature range is judged (stream_errors). At ss the drift to -50 °C and at
+ff the drift to 95 °C leave the range, and are printed apart as
+beyond_range_* figures. longest_run_simulated is the longest run received
+without error after both din directions, four seeded tries each.
+longest_run_predicted is (0.5 - ε)/α for a fast ring and 0.5 + (1/3 - ε)/α
+for a slow one, with α = (Tck - Tb)/Tb and ε the larger offset of the two
+directions.
+
+8.6 Figures
+-----------
+
+The figures of the model bench (signoff sim of the bench, by hand, one
+corner at a time, before the window fix of section 1.19, which the block
+runs do not use) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model bench)
+     - tt
+     - ss
+     - ff
+   * - trim code found on the transistors
+     - 22
+     - 6
+     - 56
+   * - T32, k
+     - 9.1535 µs, 0.9745
+     - 7.7699 µs, 0.9567
+     - 12.228 µs, 1.0324
+   * - aV, aT
+     - 82.2 %/V, 195 ppm/°C
+     - 38.4 %/V, -860 ppm/°C
+     - 66.5 %/V, 2577 ppm/°C
+   * - period at the trimmed code, model and transistors
+     - 10.0445, 10.0437 µs
+     - 10.0568, 10.0576 µs
+     - 9.9739, 9.9797 µs
+   * - model_match
+     - 0.008 %
+     - 0.007 %
+     - 0.059 %
+   * - τd after rising and falling din
+     - 1.884, 1.053 µs
+     - 1.672, 1.704 µs
+     - 2.009, 0.620 µs
+   * - ε after rising and falling din
+     - 2.47, 2.55 %
+     - 0.37, 0.41 %
+     - 3.50, 3.56 %
+   * - stage output noise, period jitter (estimates)
+     - 7.92 mV, 45.4 ns
+     - 2.39 mV, 17.3 ns
+     - 7.57 mV, 34.9 ns
+   * - judged drift: temperature, α
+     - 37 °C, +0.64 %
+     - -30 °C, -0.30 %
+     - 75 °C, -2.83 %
+   * - bit errors of the 100,000-bit stream
+     - 0
+     - 0
+     - 0
+   * - longest run, simulated and predicted
+     - 35, 48.5
+     - 160, 166.9
+     - 19, 16.4
+   * - drift beyond the range: temperature, α, bit errors, longest run
+     - none
+     - -50 °C, +1.43 %, 0, 21
+     - 95 °C, +2.31 %, 376, 11
+   * - CPU of the bench (ring runs, edge run, noise run)
+     - 248 s (225, 21, 1.3)
+     - 289 s (257, 28, 2.2)
+     - 229 s (203, 22, 1.9)
+
+The codes are those of the cdr bench in CI (section 2). The skew of τd is
+large at tt and ff: the delay stage discharges towards a squarer threshold
+near 0.5 V and charges towards it from 0 V. At ff a drift to 95 °C would
+make the ring 2.3 % slow and lose bits in runs of 12, because aT there is
+2.6 % per 10 °C.
+
+8.7 Simulator settings
+----------------------
+
+The block runs use reltol 3e-4 in place of the configuration's 1e-4, with
+the rest of its [spice] options, because the configuration's own options
+took 340, 364 and 342 s of CPU at tt, ss and ff, against the 6 minutes of the
+architecture's CPU table. The same bench run with the configuration's options
+(python3 -m model.bench --reference) gave the same codes and the ring periods
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ring runs compared
+     - Largest period difference
+     - model_match, reltol 3e-4 and 1e-4
+   * - tt
+     - 13
+     - 0.011 %
+     - 0.008, 0.006 %
+   * - ss
+     - 13
+     - 0.031 %
+     - 0.007, 0.005 %
+   * - ff
+     - 13
+     - 0.045 %
+     - 0.059, 0.053 %
+
+reltol 5e-4 differed by up to 0.063 % at ff, and reltol 1e-3 with chgtol
+1e-14 by 0.088 % at tt, code 48. A run that stops with "timestep too small"
+is repeated with the configuration's options.

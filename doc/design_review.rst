@@ -96,8 +96,12 @@ The findings are listed in the following table.
        says, because the ring is cleared at the din edge.
      - minor
      - The model times each clock edge against the clearing din edge.
-     - Not built yet (model), listed in signoff/pending.
-     - no
+     - tests/test_model_stream.py: at α = 3 % and ε = 2 % a slow ring loses
+       bits in runs of 12, and a fast one holds 16 bits but not 17, as the
+       formulas say. The model bench prints both formulas beside the
+       simulated longest run at every corner (Barsync design notes,
+       section 8).
+     - yes
    * - R9
      - 0.25 pF per node at 140 nA gave Tck of 6.4 µs.
      - minor

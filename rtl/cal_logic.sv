@@ -59,10 +59,11 @@ module cal_logic #(
     assign osc_rise = osc_sync[1] & ~osc_sync[2];
 
     // Window end and decision
-    // A ring that stops, or never starts, saturates the count and reads as too slow.
+    // The window ends once the count passes the threshold, so a ring that
+    // stops, or never starts, reads as too slow and done still comes within 1 ms.
     assign saturated  = &count;
     assign last_edge  = osc_rise && periods == PERIOD_WIDTH'(PERIODS - 1);
-    assign window_end = (state == FIRST_EDGE && saturated) || (state == MEASURE && (saturated || last_edge));
+    assign window_end = (state == FIRST_EDGE && too_slow) || (state == MEASURE && (too_slow || last_edge));
     assign too_slow   = saturated || count > COUNT_WIDTH'(THRESHOLD);
 
     // Sequencer
