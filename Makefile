@@ -204,7 +204,8 @@ flow:
 
 flow-png:
 	@test -f $(FLOW_GDS) || { echo "make flow-png: run make flow first"; exit 1; }
-	FLOW_GDS=$(FLOW_GDS) FLOW_PNG=doc/cal_logic_layout.png klayout -zz -r flow/layout_png.py
+	LAYOUT_GDS=$(FLOW_GDS) LAYOUT_PNG=doc/cal_logic_layout.png LAYOUT_WIDTH=520 LAYOUT_HEIGHT=520 \
+	    klayout -zz -r layout/render.py
 
 # ---------------------------------------------------------------- tests
 .PHONY: test pytest signoff clean

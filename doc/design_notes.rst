@@ -519,12 +519,23 @@ done_time.
 Cause: each trial window ended only when its count saturated at 1023
 clk_ref cycles, so six trials of a dead ring took six full windows.
 
-Fix: the window ends as soon as the count passes the threshold of 318, with
-the same decision, since a count only grows. The dead ring then gives done
-at 676.55 µs and the slowest running ring of the bench 722.8 µs instead of
-855.55 µs (logic bench, python3 scripts/logic_bench.py, by hand). A running
-ring near Tb ends its too-slow trials a few counts earlier, so the
-whole-circuit done times move by a few µs at most.
+First fix, withdrawn: every window ended as soon as the count passed the
+threshold of 318, with the same decision, since a count only grows. In the
+CI run on commit 6e66cc4 (.ci/run on a fresh clone) the cdr bench at ss then
+gave a clk edge of 6.67 ns, against the 5 ns of row clk_edge. That edge rose
+0.65 µs after trim0 switched on at 596.26 µs: a window that ends on the
+count ends at any phase of the ring, and the bias, still settling from the
+trim step, slowed the squarer inside the next clk edge. A window that ends
+on its last edge changes the trim two to three clk_ref cycles after a
+rising clk edge, with the next edge about Tck/2 away.
+
+Fix: only the wait for the first ring edge ends once the count passes the
+threshold. A running ring gives its first edge within one period (about 60
+counts), so it never reaches that end, and its windows end on their last
+edge as before. The logic bench (python3 scripts/logic_bench.py, by hand)
+then gave 0 failures and done 676.55 µs after enable for the dead ring, and
+855.55 µs for the slowest running ring (T32 of 15 µs, outside the trim
+range).
 
 2 Calibration codes and CPU time
 ================================
@@ -648,14 +659,109 @@ run, so two more changes were made. The cal bench stops clk_ref at 0.78 ms,
 after 3120 cycles, because the trimmed period needs no reference. Done had
 come at most 755.5 µs into the run over the ten samples (sample 6), so a
 sample whose done comes later fails the bench. Sample 6, run by hand from the
-deck that signoff wrote, with seed 6 and the logic before the window fix of
-section 1.19, gave code 31, done 742.0 µs after
+deck that signoff wrote, with seed 6 and the logic before section 1.19
+(whose windows end as now for a running ring), gave code 31, done 742.0 µs after
 enable, a period error of 0.08 % and 50 minutes of CPU. The second change is
 that make test starts signoff/gated_core.toml, on three cores, only once the
 three cdr runs of signoff/barsync.toml have ended, because until then the
 barsync runs fill every core and the core's short runs only delayed the
 second wave of cal samples. A machine with fewer than eight cores cannot run
 CI inside its time.
+
+2.1 CI run on commit 6e66cc4
+----------------------------
+
+The .ci/run of commit 6e66cc4 (fresh clone, empty HOME) ran every bench of
+both configurations, with the model, logic and flow benches and four
+planted faults, on the extracted gated_core and bias_trim. Two other
+simulations of this work shared the 8 cores for most of its 131 minutes,
+so its times are longer than those of a CI run alone. Its cdr figures are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (cdr bench)
+     - tt
+     - ss
+     - ff
+   * - trim code (margin)
+     - 22 (22)
+     - 6 (6)
+     - 56 (7)
+   * - period error after trim
+     - 0.44 %
+     - 0.53 %
+     - 0.15 %
+   * - done after enable
+     - 706.5 µs
+     - 687.8 µs
+     - 691.0 µs
+   * - bit errors, q changes away from a rising clk edge
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - first edge after a release in reception, worst of 33
+     - 2.77 %
+     - 0.68 %
+     - 3.47 %
+   * - slowest clk and ddin edges
+     - 3.11 and 3.38 ns
+     - 6.67 and 4.31 ns
+     - 3.79 and 3.82 ns
+   * - active power, reference included
+     - 1.117 µW
+     - 0.761 µW
+     - 1.901 µW
+
+The clk edge of 6.67 ns at ss missed row clk_edge, and section 1.19 gives
+its cause and the fix made after the run. The ten cal samples found codes 18
+to 31, period errors of 0.03 to 0.47 % and done 699.3 to 720.8 µs after
+enable. The drift bench gave 0.52 and 2.07 % and a period of 10.044 µs at
+code 22 and 27 °C. The pdn bench gave 1.03 nA at tt and 47.98 nA at ff
+(stretch limit 50 nA), against 0.90 and 39.5 nA before the squarer output of
+section 1.18 was widened, whose larger devices leak more. The core alone gave
+a first edge of 2.53, 0.27 and 3.81 % at tt, ss and ff, and 0.73 to 3.49 %
+over ten mismatch samples. The model bench gave model_match 0.008, 0.007
+and 0.059 % at tt, ss and ff, the logic bench 0 failures and 0 unknowns,
+and the flow 0 violations with slacks of 0.354 and 0.118 ns. All four
+planted faults were caught, those of signoff/barsync.toml in 239 s.
+
+The wall time of each run in it, from its deck to its figures, is given in
+the following table, against the plan of the architecture, section 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Plan (one thread)
+     - Wall time, cores shared
+   * - cdr
+     - 8 min
+     - 86 to 87 min
+   * - cal
+     - 5 min
+     - 60 to 65 min
+   * - drift, 13 runs
+     - 1 min
+     - 2 to 5 min
+   * - pdn
+     - 1 min
+     - 9 to 10 min
+   * - model, per corner
+     - 6 min
+     - 5 to 6 min
+   * - logic
+     - 1 min
+     - under 1 min
+   * - flow
+     - 8 min
+     - 1 min (two cores)
+
+The spec check of signoff/barsync.toml took 7576 s, the two waves of cal
+samples setting it. The first wave ran beside the cdr runs and one other
+simulation for half its time, the second beside the short runs, the core
+configuration and one other simulation.
 
 3 Period against the trim code
 ==============================
@@ -929,10 +1035,11 @@ leaves every output unknown in Icarus, as with any edge-triggered
 asynchronous reset. That case is not counted, and Verilator, and so
 d_cosim, is two-state.
 
-After the window fix of section 1.19, python3 scripts/logic_bench.py (by
-hand) gave bench_failures 0, reset_unknowns 0, half_lsb_misses 0 and done
-676.55 µs after enable for the dead ring, in 25 s of CPU, most of it the
-Verilator build. The planted fault (tests/faults/cal_seven_periods.patch,
+After the fix of section 1.19, python3 scripts/logic_bench.py (by hand)
+gave bench_failures 0, reset_unknowns 0, half_lsb_misses 1 (k of 1.2, T32
+of 7.206 µs, code 5, 103.8 ns from Tb against 103.4 ns) and done 676.55 µs
+after enable for the dead ring, in 25 s of CPU, most of it the Verilator
+build. The half-LSB miss is listed and gates nothing. The planted fault (tests/faults/cal_seven_periods.patch,
 a period counter that starts at one, so each window covers seven periods)
 gave 1092 failures in a patched copy.
 
@@ -954,8 +1061,8 @@ recovery and removal. Hold repair uses a 0.1 ns margin on top of 0.05 ns of
 hold uncertainty, and setup has 0.2 ns of uncertainty. The flow runs on two
 cores with a fixed seed (OR_SEED 1).
 
-The figures of make flow (by hand, after the window fix of section 1.19)
-are given in the following table. It took 1.65 minutes of CPU.
+The figures of make flow (by hand, after the fix of section 1.19) are given
+in the following table. It took about 1.6 minutes of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -967,20 +1074,21 @@ are given in the following table. It took 1.65 minutes of CPU.
      - 0
      - at most 0
    * - slack_slow_ns
-     - 0.354 ns (hold)
+     - 0.384 ns (hold)
      - at least 0
    * - slack_fast_ns
-     - 0.118 ns (hold)
+     - 0.130 ns (hold)
      - at least 0
    * - Cells
-     - 279, with 42 flip-flops
+     - 257, with 42 flip-flops
      -
    * - Cell area
-     - 4304 µm² on a 150 × 150 µm die
+     - 4119 µm² on a 150 × 150 µm die
      -
 
 Setup has close to the whole 250 ns period to spare at both corners (198 to
-199 ns in the run before the window fix).
+199 ns in an earlier run). The CI run on commit 6e66cc4, with the first fix
+of section 1.19, gave 0 violations and 0.354 and 0.118 ns.
 
 The final timing uses the flow's one set of extraction rules at both
 corners, not maximum RC at slow and minimum RC at fast. LVS of the routed
@@ -1091,7 +1199,7 @@ directions.
 -----------
 
 The figures of the model bench (signoff sim of the bench, by hand, one
-corner at a time, before the window fix of section 1.19, which the block
+corner at a time, before the logic change of section 1.19, which the block
 runs do not use) are given in the following table.
 
 .. list-table::

@@ -8,8 +8,8 @@ import klayout.lay as lay
 gds    = os.environ.get("LAYOUT_GDS", "build/layout/gated_core.gds")
 png    = os.environ.get("LAYOUT_PNG", "doc/gated_core_layout.png")
 props  = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-width  = 1400
-height = 560
+width  = int(os.environ.get("LAYOUT_WIDTH", "1400"))
+height = int(os.environ.get("LAYOUT_HEIGHT", "560"))
 
 view = lay.LayoutView()
 view.load_layout(gds, True)

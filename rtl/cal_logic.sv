@@ -59,11 +59,14 @@ module cal_logic #(
     assign osc_rise = osc_sync[1] & ~osc_sync[2];
 
     // Window end and decision
-    // The window ends once the count passes the threshold, so a ring that
-    // stops, or never starts, reads as too slow and done still comes within 1 ms.
+    // The wait for the first edge ends once the count passes the threshold,
+    // so a ring that never starts reads as too slow and done still comes
+    // within 1 ms. A counting window ends only on a ring edge or at
+    // saturation, because a trim change at any other time can land inside a
+    // clk edge and slow it.
     assign saturated  = &count;
     assign last_edge  = osc_rise && periods == PERIOD_WIDTH'(PERIODS - 1);
-    assign window_end = (state == FIRST_EDGE && too_slow) || (state == MEASURE && (too_slow || last_edge));
+    assign window_end = (state == FIRST_EDGE && too_slow) || (state == MEASURE && (saturated || last_edge));
     assign too_slow   = saturated || count > COUNT_WIDTH'(THRESHOLD);
 
     // Sequencer

@@ -107,35 +107,20 @@ def plot_period_code(folder, out):
     plt.close(figure)
 
 
-# ---------------------------------------------------------------- first edge after a release
+# ---------------------------------------------------------------- waveforms
 
-def plot_first_edge(data, out, start_us, stop_us):
-    columns = read_columns(data, ("din", "gate", "clk"), start_us * 1e-6, stop_us * 1e-6)
+def plot_traces(data, out, names, start_us, stop_us, title):
+    """Stacked waveforms of a wrdata file between start and stop."""
+    columns = read_columns(data, names, start_us * 1e-6, stop_us * 1e-6)
     time = [t * 1e6 for t in columns["time"]]
-    figure, axes = plt.subplots(3, 1, figsize=(SIZE[0], 4.2), sharex=True)
-    for axis, name in zip(axes, ("din", "gate", "clk")):
-        axis.plot(time, columns[name], lw=1)
-        axis.set_ylabel(f"{name} (V)")
-        axis.grid(alpha=0.3)
-    axes[-1].set_xlabel("time (µs)")
-    figure.tight_layout()
-    figure.savefig(out, dpi=DPI, metadata=stamp("first clock edge after a release"))
-    plt.close(figure)
-
-
-# ---------------------------------------------------------------- received packet
-
-def plot_packet(data, out, start_us, stop_us):
-    columns = read_columns(data, ("din", "data", "clk", "q"), start_us * 1e-6, stop_us * 1e-6)
-    time = [t * 1e6 for t in columns["time"]]
-    figure, axes = plt.subplots(4, 1, figsize=(SIZE[0], 4.8), sharex=True)
-    for axis, name in zip(axes, ("din", "data", "clk", "q")):
+    figure, axes = plt.subplots(len(names), 1, figsize=(SIZE[0], 1.2 * len(names) + 0.6), sharex=True)
+    for axis, name in zip(axes, names):
         axis.plot(time, columns[name], lw=0.8)
         axis.set_ylabel(f"{name} (V)")
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("time (µs)")
     figure.tight_layout()
-    figure.savefig(out, dpi=DPI, metadata=stamp("received packet"))
+    figure.savefig(out, dpi=DPI, metadata=stamp(title))
     plt.close(figure)
 
 
@@ -205,9 +190,11 @@ def main(argv=None):
         if args.sweep:
             plot_period_code(args.sweep, out / "period_code.png")
         if args.core:
-            plot_first_edge(args.core, out / "first_edge.png", *map(float, args.core_window.split(",")))
+            plot_traces(args.core, out / "first_edge.png", ("din", "gate", "clk"),
+                        *map(float, args.core_window.split(",")), "first clock edge after a release")
         if args.packet:
-            plot_packet(args.packet, out / "packet.png", *map(float, args.packet_window.split(",")))
+            plot_traces(args.packet, out / "packet.png", ("din", "data", "clk", "q"),
+                        *map(float, args.packet_window.split(",")), "received packet")
         if args.stream:
             plot_stream(args.stream, out / "stream_runs.png")
     except PlotError as error:
