@@ -535,7 +535,10 @@ counts), so it never reaches that end, and its windows end on their last
 edge as before. The logic bench (python3 scripts/logic_bench.py, by hand)
 then gave 0 failures and done 676.55 µs after enable for the dead ring, and
 855.55 µs for the slowest running ring (T32 of 15 µs, outside the trim
-range).
+range). The cdr bench at ss on the fix (signoff sim, by hand) gave a clk
+edge of 3.93 ns and a ddin edge of 4.31 ns, code 6, a period error of
+0.53 %, done 687.5 µs after enable and no bit error, as before the first
+fix. The other corners and the cal samples were not rerun on it.
 
 2 Calibration codes and CPU time
 ================================
