@@ -41,12 +41,17 @@ def main(argv=None):
         text += ["", f"The rows of signoff/{name}.toml are given in the following table. "
                      f"Its verdict line was `{last}`.", "", rows]
     text += ["", END]
-    readme = pathlib.Path(args.readme)
-    body = readme.read_text()
-    pattern = re.compile(re.escape(START) + ".*?" + re.escape(END), re.S)
+    replace_section(args.readme, START, END, text)
+
+
+def replace_section(path, start, end, lines):
+    """Put lines in place of the text from marker start to marker end."""
+    path = pathlib.Path(path)
+    body = path.read_text()
+    pattern = re.compile(re.escape(start) + ".*?" + re.escape(end), re.S)
     if not pattern.search(body):
-        sys.exit(f"{readme} has no results markers")
-    readme.write_text(pattern.sub(lambda _: "\n".join(text), body))
+        sys.exit(f"{path} has no markers {start!r} and {end!r}")
+    path.write_text(pattern.sub(lambda _: "\n".join(lines), body))
 
 
 if __name__ == "__main__":

@@ -5,10 +5,12 @@
 import importlib.util
 import json
 import pathlib
+import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
 spec = importlib.util.spec_from_file_location("datasheet_table", ROOT / "scripts" / "datasheet_table.py")
 table = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(table)
@@ -79,3 +81,17 @@ def test_garbled_report_fails(tmp_path):
     path.write_text("{ not json")
     with pytest.raises(table.TableError):
         table.table_rows(config, path)
+
+
+def test_section_replaced_between_markers_only(tmp_path):
+    path = tmp_path / "sheet.rst"
+    path.write_text("head\n.. a\nold\n.. b\ntail\n")
+    table.replace_section(path, ".. a", ".. b", [".. a", "new", ".. b"])
+    assert path.read_text() == "head\n.. a\nnew\n.. b\ntail\n"
+
+
+def test_section_without_markers_fails(tmp_path):
+    path = tmp_path / "sheet.rst"
+    path.write_text("no markers\n")
+    with pytest.raises(SystemExit):
+        table.replace_section(path, ".. a", ".. b", ["x"])
