@@ -18,7 +18,7 @@ COSIM      := $(BUILD)/verilator/cal_logic_cosim.so
 CORE_NETLIST := $(BUILD)/netlist/gated_core.spice
 
 .PHONY: all netlist stimuli
-all: netlist stimuli $(COSIM) $(CORE_NETLIST) core
+all: netlist stimuli $(COSIM) $(CORE_NETLIST) layout
 
 stimuli: $(STIMULI)
 
@@ -69,7 +69,7 @@ $(COSIM): rtl/cal_logic_cosim.sv rtl/cal_logic.sv rtl/cosim/verilator_shim.patch
 
 $(BUILD)/cases/din_packet64.sp: tests/cases/packet64.txt barsync/stimulus.py
 	@mkdir -p $(@D)
-	python3 -m barsync.stimulus $< $@ --start 1.05e-3
+	python3 -m barsync.stimulus $< $@ --start 0.85e-3
 
 # PRBS7 data on din from 20 us to 900 us, so calibration runs under data
 $(BUILD)/cases/din_calibration.sp: tests/cases/prbs7_period.txt barsync/stimulus.py
@@ -96,10 +96,9 @@ cal: check-condition all
 	    $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T)) | tee $(BUILD)/cal.log
 	@grep -E '($(FIGURES))' $(BUILD)/cal.log || { echo "make cal: no figures printed"; exit 1; }
 
-# Calibration under PRBS data (finding R6), too long for CI; recorded in the
-# Barsync design notes.
+# calibration quiet and under PRBS data (finding R6), as sign-off runs it
 cal_data: all
-	signoff sim benches/cal_data.toml cal_data --corner tt --out $(BUILD)/cal_data | tee $(BUILD)/cal_data.log
+	signoff sim $(CONFIG) cal_data --corner tt --out $(BUILD)/cal_data | tee $(BUILD)/cal_data.log
 	@grep -E 'code_shift' $(BUILD)/cal_data.log || { echo "make cal_data: no figures printed"; exit 1; }
 
 # ---------------------------------------------------------------- outside CI
@@ -137,10 +136,12 @@ check-condition:
 
 # ---------------------------------------------------------------- layout
 # gated_core and bias_trim are each drawn by their own Magic script into
-# build/layout, each with its own log. DRC, LVS and extraction belong to the
-# sign-off configurations. bias_trim is simulated from its extraction with the
-# parallel fingers merged, because ngspice does not converge in power-down
-# with its 369 single fingers (Barsync design notes, section 1.17).
+# build/layout, each with its own log. bias_trim is simulated from its
+# extraction with the parallel fingers merged, because ngspice does not
+# converge in power-down with its 369 single fingers (Barsync design notes,
+# section 1.17). make core then runs DRC, LVS and extraction of both blocks and
+# the core bench on the extracted gated_core, through the sign-off
+# configuration of the core without its planted faults.
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT     := $(BUILD)/layout
@@ -148,8 +149,17 @@ export LAYOUT_BUILD := $(LAYOUT)
 
 EXTRACTED  := $(BUILD)/extracted
 
-.PHONY: core core-png
-core: $(LAYOUT)/gated_core.gds $(LAYOUT)/bias_trim.gds $(EXTRACTED)/bias_trim_merged.spice
+.PHONY: layout core core-png
+layout: $(LAYOUT)/gated_core.gds $(LAYOUT)/bias_trim.gds $(EXTRACTED)/bias_trim_merged.spice
+
+CORE_CONFIG := signoff/gated_core.toml
+CORE_JOBS   ?= 4
+
+core: all
+	@set -o pipefail; signoff run $(CORE_CONFIG) --only drc,lvs,pex,spec -j $(CORE_JOBS) -v \
+	    --out $(BUILD)/core 2>&1 | tee $(BUILD)/core.log
+	@echo "== first rising clk edge after each gate release, extracted gated_core"
+	@cat $(BUILD)/core/spec/table.md
 
 $(LAYOUT)/gated_core.gds: layout/gated_core.tcl layout/common.tcl
 	@mkdir -p $(@D)
@@ -214,30 +224,21 @@ test: all pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-# The first configuration prints as it runs, the others when they end. The
-# others start once the three cdr runs of the first have ended, or the first
-# itself: until then its long runs fill every core, and the core's short runs
-# would only delay the second wave of cal samples, which sets CI's time.
-# Three cores are left to them then, beside the five cal samples.
+# Every configuration runs at once, each printed when it ends. The core's
+# runs are short, so two cores serve them beside the whole-circuit runs.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIGNOFF_FIRST   := $(firstword $(SIGNOFF_CONFIGS))
-FIRST_NAME      := $(basename $(notdir $(SIGNOFF_FIRST)))
-FIRST_FREED     := $(BUILD)/signoff/$(FIRST_NAME)/spec/cdr/*/post.log
+SIGNOFF_JOBS    ?= $(shell nproc)
+JOBS_gated_core := 2
+run_config       = ( signoff run -j $(or $(JOBS_$(1)),$(SIGNOFF_JOBS)) $(2) > $(BUILD)/signoff-$(1).log 2>&1; \
+                     echo $$? > $(BUILD)/signoff-$(1).status )
 
 signoff:
 	@mkdir -p $(BUILD)
-	@rm -rf $(BUILD)/signoff-*.status $(BUILD)/signoff/$(FIRST_NAME)
-	@for config in $(filter-out $(SIGNOFF_FIRST),$(SIGNOFF_CONFIGS)); do \
-	  name=$$(basename $$config .toml); \
-	  ( until [ -f $(BUILD)/signoff-$(FIRST_NAME).status ] || [ $$(ls $(FIRST_FREED) 2>/dev/null | wc -l) -ge 3 ]; do sleep 20; done; \
-	    signoff run -j 3 $$config > $(BUILD)/signoff-$$name.log 2>&1; echo $$? > $(BUILD)/signoff-$$name.status ) & \
-	done; \
-	echo "== signoff run $(SIGNOFF_FIRST)"; \
-	set -o pipefail; signoff run $(SIGNOFF_FIRST) 2>&1 | tee $(BUILD)/signoff-$(FIRST_NAME).log; \
-	echo $$? > $(BUILD)/signoff-$(FIRST_NAME).status; wait
+	@rm -f $(BUILD)/signoff-*.status
+	@$(foreach config,$(SIGNOFF_CONFIGS),$(call run_config,$(basename $(notdir $(config))),$(config)) &) wait
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  if [ $$config != $(SIGNOFF_FIRST) ]; then echo "== signoff run $$config"; cat $(BUILD)/signoff-$$name.log; fi; \
+	  echo "== signoff run $$config"; cat $(BUILD)/signoff-$$name.log; \
 	  test "$$(cat $(BUILD)/signoff-$$name.status 2>/dev/null)" = 0 || status=1; \
 	  mkdir -p $(BUILD)/signoff/$$name; tail -n 1 $(BUILD)/signoff-$$name.log > $(BUILD)/signoff/$$name/verdict.txt; \
 	done; exit $$status

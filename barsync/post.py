@@ -10,6 +10,8 @@ from barsync import measure, waves
 
 BIT_TIME = 10e-6
 REFERENCE_HZ = 4e6
+ENABLE_AT = 10e-6
+PACKET_AT = 0.85e-3
 SAMPLE_DELAY = 0.5e-6
 FLOP_SAMPLE_DELAY = 1e-6
 
@@ -272,8 +274,8 @@ def main(argv=None):
     parser.add_argument("--data", required=True, help="wrdata file, relative to SIGNOFF_DIR when set")
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--packet", default="tests/cases/packet64.txt")
-    parser.add_argument("--enable-at", type=float, default=10e-6)
-    parser.add_argument("--packet-at", type=float, default=1.05e-3)
+    parser.add_argument("--enable-at", type=float, default=ENABLE_AT)
+    parser.add_argument("--packet-at", type=float, default=PACKET_AT)
     parser.add_argument("--window", type=float, default=20e-6)
     parser.add_argument("--room", default="drift_27.dat", help="drift: the 27 C record")
     parser.add_argument("--busy", default="cal_data.dat", help="cal_data: the record under data")

@@ -13,13 +13,10 @@ vddd   vddd   0 {vdd}
 vbench vbench 0 {vdd}
 
 * ---------------------------------------------------------------- stimulus
-* clk_ref stops after 3120 cycles, at 0.78 ms, because the trimmed period
-* needs no reference and each 0.1 ms of clk_ref costs about six minutes of
-* CPU. Done came at most 755.5 us into the run over the ten samples, so a
-* sample whose done comes later fails the bench.
+* clk_ref stops after 4000 cycles, at 1 ms, or earlier once done rises
 venable enable_source 0 pwl(0 0 10u 0 10.02u {vdd})
 renable enable_source enable 1k
-vclock  clock_source 0 pulse(0 {vdd} 0 2n 2n 123n 250n 3120)
+vclock  clock_source 0 pulse(0 {vdd} 0 2n 2n 123n 250n 4000)
 rclock  clock_source clk_ref 1k
 vdin    din_source 0 0
 rdin    din_source din 10k
@@ -38,9 +35,20 @@ xrx  clk data q vbench 0 receiver
 .tran 1u 0.85m 0 100n
 
 .control
-save v(clk) v(done) v(xdut.xcore.gate)
+save v(clk) v(done) v(xdut.xcore.gate) v(vbench)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+* The reference stops once done rises, as the system that owns it stops
+* it: the pulse is cut to the cycles already begun, so it sets no more
+* breakpoints and the run after done spends no time points on clk_ref.
+stop when v(done) > 0.6
 run
+let last   = length(time) - 1
+let cycles = floor(time[last] / 250n) + 1
+let high   = v(vbench)[last]
+alter @vclock[pulse] = [ 0 $&high 0 2n 2n 123n 250n $&cycles ]
+delete all
+resume
+rusage all
 
 let gate   = v(xdut.xcore.gate)
 set wr_singlescale

@@ -43,6 +43,7 @@ option numdgt=8
 
 * quiet din
 run
+rusage all
 let gate = v(xdut.xcore.gate)
 wrdata cal_quiet.dat clk done gate trim0 trim1 trim2 trim3 trim4 trim5
 
@@ -50,6 +51,7 @@ wrdata cal_quiet.dat clk done gate trim0 trim1 trim2 trim3 trim4 trim5
 alterparam data_on=1
 reset
 run
+rusage all
 let gate = v(xdut.xcore.gate)
 wrdata cal_data.dat clk done gate trim0 trim1 trim2 trim3 trim4 trim5
 .endc

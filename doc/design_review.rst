@@ -270,3 +270,74 @@ the following table.
        ten samples at tt). It failed at 5.86 % with the first starving
        devices, so they were enlarged (design notes, section 1.15).
      - yes
+
+4 Review of the signed-off design
+=================================
+
+The design that first signed off on both configurations was reviewed by
+reading, by one CI run on a fresh clone, and by short probes of the cal deck,
+of the trim sweep over mismatch at the three CI corners and of whole-circuit
+cases outside the project's benches. Its findings are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Exists
+   * - M1
+     - CI took 96 to 113 minutes of its 120, and about nine time points in
+       ten of every whole-circuit run fell on clk_ref edges, so one more row
+       or sample would fail a landing.
+     - major
+     - clk_ref enters the logic's bridge straight from the port, loaded by
+       the pin of the routed clock-tree root. The reference stops once done
+       rises, and the cdr packet starts at 0.85 ms (design notes, sections
+       1.20 and 1.21). Both configurations run at once.
+     - CPU of every whole-circuit run (rusage in its log) and the wall time
+       that .ci/run prints; the comparison with the landed figures in the
+       design notes, section 2.2.
+     - yes
+   * - M2
+     - The trim range covers the corners and mismatch only one at a time.
+       Over ten mismatch samples the code for Tb spreads with a sigma of 6
+       to 7 codes, and at ff one sample needs code 70 and ends at code 63
+       with a period error of 5.0 %.
+     - major
+     - Open. Less period mismatch in the bias chain and the starving
+       mirrors, a re-centred range and a configuration that runs where the
+       code is lowest and highest are the next work.
+     - None yet.
+     - no
+   * - M3
+     - make core drew the two blocks and extracted bias_trim, and stopped
+       there.
+     - minor
+     - make core now runs DRC, LVS and extraction of both blocks and the
+       core bench on the extracted gated_core, and prints the first-edge
+       rows (the core configuration without its planted faults).
+     - make core, by hand; the same checks in every CI run.
+     - yes
+   * - M4
+     - Calibration under PRBS data last ran on the schematic with a base of
+       70 units, not on the drawn and re-centred design.
+     - major
+     - cal_data runs in CI, with rows calibration_under_data (code shift at
+       most 1) and period_error_under_data (1.5 %) at tt.
+     - cal_data bench in signoff/barsync.toml, every CI run.
+     - yes
+   * - M5
+     - A pulse of a few hundred nanoseconds on din inside a run of equal
+       bits is filtered by the delay stage but still clears the ring through
+       edge_xnor, and the last bit of that run was lost at tt.
+     - major
+     - Open. A filter ahead of the edge detector, with a short core deck of
+       its own, is the next work together with M2, since both change
+       gated_core.
+     - None yet.
+     - no

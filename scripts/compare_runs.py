@@ -21,7 +21,7 @@ BIT_TIME = post.BIT_TIME
 
 def figures_and_edges(path, vdd):
     args = argparse.Namespace(data=path, packet="tests/cases/packet64.txt",
-                              enable_at=10e-6, packet_at=1.05e-3)
+                              enable_at=post.ENABLE_AT, packet_at=post.PACKET_AT)
     figures = post.cdr(args, vdd)
     columns = waves.read_wrdata(path, needed=("time", "clk"))
     rises = [t for t in post.edges(columns, "clk", vdd) if t >= args.packet_at]

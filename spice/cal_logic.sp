@@ -1,5 +1,5 @@
 * ==============================================================================
-* cal_logic.sp   calibration logic in d_cosim behind kit buffers
+* cal_logic.sp   calibration logic in d_cosim, kit buffers at analog nets
 * ==============================================================================
 
 * The deck must include sg13g2_stdcell.spice and define .param vdd.
@@ -7,21 +7,27 @@
 + osc_en done vddd vss
 
 * ---------------------------------------------------------------- inputs
-xin_clk_ref  clk_ref_a  clk_ref  vddd vss sg13g2_buf_1
 xin_osc_clk  osc_clk_a  osc_clk  vddd vss sg13g2_buf_1
 xin_enable   enable_a   enable   vddd vss sg13g2_buf_1
 
-* d_cosim inputs carry no capacitance, so each buffer gets the pins that the
-* synthesised logic hangs on its net. yosys synth of cal_logic gives 42
-* flip-flops, all clocked by clk_ref; enable resets the two flip-flops of the
-* reset synchroniser, and osc_clk feeds one D pin. The kit's typical Liberty
-* gives 2.8 fF for CLK and 5.1 fF for RESET_B of sg13g2_dfrbp_1; about 10 %
-* is added for the wire.
-cload_clk_ref clk_ref_a vss 130f
+* d_cosim inputs carry no capacitance, so each net gets the pins that the
+* logic hangs on it. enable resets the two flip-flops of the reset
+* synchroniser (RESET_B of sg13g2_dfrbp_1, 5.1 fF in the kit's typical
+* Liberty, with about 10 % added for the wire). osc_clk feeds one flip-flop,
+* whose load is rounded up to 5 fF.
 cload_enable  enable_a  vss 12f
 cload_osc_clk osc_clk_a vss 5f
 
-ain [%vd(clk_ref_a vss) %vd(osc_clk_a vss) %vd(enable_a vss)]
+* clk_ref meets no analog block, so it enters the bridge straight from the
+* port. A kit buffer here cost every transistor of the IP a time point at
+* each of its inner edges, eight million a second. The routed cal_logic puts
+* one pin on this net, A of the clock-tree root clkbuf_0_clk_ref
+* (sg13g2_buf_4), 3.70 fF in the kit's typical Liberty (3.46 slow, 3.99
+* fast). The 11 fF of wire in the flow's SPEF runs to a pin that the flow
+* places on the edge of a die of its own, and is left out.
+cload_clk_ref clk_ref   vss 3.7f
+
+ain [%vd(clk_ref vss) %vd(osc_clk_a vss) %vd(enable_a vss)]
 +   [clk_ref_d osc_clk_d enable_d] to_logic
 
 * ---------------------------------------------------------------- logic

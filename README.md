@@ -108,7 +108,7 @@ bash .ci/install && make typ   # installs make, patch and pytest, builds from so
 make test                      # pytest, then signoff run on each configuration in signoff/
 ```
 
-`make typ` prints the trim code, the period error after trim and the bit errors of the cdr bench at tt; it takes about an hour of one core. CI runs `bash .ci/run`, which installs, builds from a clean tree, prints signoff/pending and runs `make test`.
+`make typ` prints the trim code, the period error after trim and the bit errors of the cdr bench at tt; it takes about a quarter of an hour of one core. CI runs `bash .ci/run`, which installs, builds from a clean tree, prints signoff/pending, runs `make test` and prints its own wall time.
 
 The other targets are listed in the following table.
 
@@ -117,17 +117,20 @@ The other targets are listed in the following table.
 | make | netlists the leaf cells, builds the Verilator model for d_cosim and the bench stimuli |
 | make typ | whole CDR at tt: enable, calibration and a 64-bit packet; prints trim code, period error and bit errors |
 | make cal CORNER=ss VDD=1.08 T=-40 | the cdr bench at one corner (tt, ss, ff) and condition inside 1.08 to 1.32 V and −40 to 85 °C; prints the same figures as make typ |
-| make cal_data | calibration quiet and under PRBS data on din at tt (finding R6); outside CI, about 1.5 hours of one core |
-| make core | draws gated_core and bias_trim into build/layout and makes bias_trim's merged extraction (make core-png renders doc/gated_core_layout.png) |
+| make cal_data | calibration quiet and under PRBS data on din at tt (finding R6), as sign-off runs it; about half an hour of one core |
+| make layout | draws gated_core and bias_trim into build/layout and makes bias_trim's merged extraction |
+| make core | draws both blocks, runs DRC, LVS and extraction, simulates the extracted gated_core with the core bench at tt, ss, ff and ten mismatch samples, and prints the first-edge rows (make core-png renders doc/gated_core_layout.png) |
 | make sweep | period against the trim code at tt, ss, ff and the crossing tt, 1.08 V, −40 °C; outside CI |
 | make crossings | trim range, core first edge and power-down at the nine crossings, written to doc/crossings.rst; outside CI |
 | make model | fits the Python model at tt, ss and ff and runs the long streams; prints the fitted parameters, the predicted longest run and the stream errors |
 | make logic | the Verilator testbench and the Icarus reset test of cal_logic |
 | make flow | cal_logic through the stock OpenROAD flow in build/flow; prints route violations and the slow and fast slacks (make flow-png renders doc/cal_logic_layout.png) |
-| make test | pytest and sign-off |
+| make test | pytest, then every configuration of signoff/ at once |
 
 ## 4 Sign-off
 
-The project needs the `signoff` command of this machine. signoff/barsync.toml runs the whole-circuit benches at the corners of signoff/barsync.limits.toml, a copy of the locked limits, on the extractions of the drawn gated_core and bias_trim, and the command benches model (block runs and the Python model at each corner), logic (the Verilator testbench and the Icarus reset test of cal_logic) and flow (cal_logic through the stock OpenROAD flow), and judges every row. signoff/gated_core.toml checks DRC, LVS and extraction of both drawn blocks and runs the core alone (row first_edge_core of signoff/gated_core.limits.toml, and a mismatch row of the project's own). The four planted faults (tests/faults/) must each be caught: a half-width vbp copy in bias_trim by row first_edge_core, a misdrawn clear net in gated_core by its LVS (both in signoff/gated_core.toml), trim bit 3 of bias_trim with half its units by row model_match, and a period counter of cal_logic that starts at one by row logic_bench (both in signoff/barsync.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints, so the IP is not signed off while a row stands there.
+The project needs the `signoff` command of this machine. signoff/barsync.toml runs the whole-circuit benches at the corners of signoff/barsync.limits.toml, a copy of the locked limits, on the extractions of the drawn gated_core and bias_trim, and the command benches model (block runs and the Python model at each corner), logic (the Verilator testbench and the Icarus reset test of cal_logic) and flow (cal_logic through the stock OpenROAD flow), and judges every row. signoff/gated_core.toml checks DRC, LVS and extraction of both drawn blocks and runs the core alone (row first_edge_core of signoff/gated_core.limits.toml, and a mismatch row of the project's own). The cal_data bench adds two rows of the project's own at tt: the code found with PRBS data on din may differ by at most one from the quiet code, and the period error after that calibration is at most 1.5 %. The four planted faults (tests/faults/) must each be caught: a half-width vbp copy in bias_trim by row first_edge_core, a misdrawn clear net in gated_core by its LVS (both in signoff/gated_core.toml), trim bit 3 of bias_trim with half its units by row model_match, and a period counter of cal_logic that starts at one by row logic_bench (both in signoff/barsync.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints, so the IP is not signed off while a row stands there.
 
 The benches run under Gear integration at reltol 1e-4, trtol 1 and chgtol 1e-15 with a 100 ns maximum step. The default chgtol lets a latch inside a kit cell flip in one step unseen, so the receiver flip-flop changed q with clk low (Barsync design notes, sections 1.10 and 1.11); the flop bench keeps the kit flip-flop alone as a test of those settings.
+
+clk_ref enters the logic's bridge straight from the port, loaded by the input pin of the routed clock-tree root, because a kit buffer there cost every transistor of the IP a time point at each of its inner edges. The cdr and cal benches stop clk_ref once done rises, as the system that owns the reference would stop it, and cal_data keeps it running to 1 ms, so a reference that runs on after done is simulated too (Barsync design notes, sections 1.20 and 1.21).
