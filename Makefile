@@ -98,7 +98,7 @@ cal: check-condition all
 
 # calibration quiet and under PRBS data (finding R6), as sign-off runs it
 cal_data: all
-	signoff sim $(CONFIG) cal_data --corner tt --out $(BUILD)/cal_data | tee $(BUILD)/cal_data.log
+	signoff sim signoff/cal_data.toml cal_data --corner tt --out $(BUILD)/cal_data | tee $(BUILD)/cal_data.log
 	@grep -E 'code_shift' $(BUILD)/cal_data.log || { echo "make cal_data: no figures printed"; exit 1; }
 
 # ---------------------------------------------------------------- outside CI
@@ -224,10 +224,12 @@ test: all pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-# Every configuration runs at once, each printed when it ends. The core's
-# runs are short, so two cores serve them beside the whole-circuit runs.
+# Every configuration runs at once, each printed when it ends. cal_data is
+# one run, and the core's runs are short, so one and two cores serve them
+# beside the whole-circuit runs.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS    ?= $(shell nproc)
+JOBS_cal_data   := 1
 JOBS_gated_core := 2
 run_config       = ( signoff run -j $(or $(JOBS_$(1)),$(SIGNOFF_JOBS)) $(2) > $(BUILD)/signoff-$(1).log 2>&1; \
                      echo $$? > $(BUILD)/signoff-$(1).status )

@@ -171,23 +171,28 @@ def pdn(args, vdd):
     }
 
 
+def settle(args, vdd):
+    """First counted window after the start settling time against a repeated one."""
+    columns = waves.read_wrdata(args.data, needed=("time", "clk"))
+    rises = edges(columns, "clk", vdd)
+    first = first_window_count(rises, [args.release_at], exact=True)
+    later = [t for t in rises if t > args.steady_from]
+    if len(later) < 9:
+        raise measure.MeasureError("fewer than nine clock edges in the repeated window")
+    repeated = (later[8] - later[0]) * REFERENCE_HZ
+    return {
+        "first_window_count": first,
+        "repeated_window_count": repeated,
+        "settle_error_pct": abs(first - repeated) / repeated * 100,
+    }
+
+
 def drift(args, vdd):
-    figures = {}
+    figures = settle(args, vdd)
     periods = {}
     for label, name in (("run", args.data), ("room", args.room)):
         columns = waves.read_wrdata(name, needed=("time", "clk"))
-        rises = edges(columns, "clk", vdd)
-        periods[label] = measure.mean_period(rises, args.steady_from, columns["time"][-1])
-        if label == "run":
-            release = [args.release_at]
-            first = first_window_count(rises, release, exact=True)
-            later = [t for t in rises if t > args.steady_from]
-            if len(later) < 9:
-                raise measure.MeasureError("fewer than nine clock edges in the repeated window")
-            repeated = (later[8] - later[0]) * REFERENCE_HZ
-            figures["first_window_count"] = first
-            figures["repeated_window_count"] = repeated
-            figures["settle_error_pct"] = abs(first - repeated) / repeated * 100
+        periods[label] = measure.mean_period(edges(columns, "clk", vdd), args.steady_from, columns["time"][-1])
     figures["period_run_us"] = periods["run"] * 1e6
     figures["period_room_us"] = periods["room"] * 1e6
     figures["drift_pct"] = abs(periods["run"] - periods["room"]) / periods["room"] * 100
@@ -264,7 +269,7 @@ def flop(args, vdd):
 
 CAL_VECTORS = ("time", "clk", "done", "gate") + tuple(f"trim{bit}" for bit in range(measure.TRIM_BITS))
 CDR_VECTORS = CAL_VECTORS + ("din", "data", "q", "i_vdda", "i_iref")
-BENCHES = {"cdr": cdr, "cal": cal, "cal_data": cal_data, "drift": drift, "pdn": pdn, "flop": flop,
+BENCHES = {"cdr": cdr, "cal": cal, "cal_data": cal_data, "drift": drift, "settle": settle, "pdn": pdn, "flop": flop,
            "core": core, "trim_sweep": trim_sweep}
 
 

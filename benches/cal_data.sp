@@ -16,7 +16,7 @@ vddd   vddd   0 {vdd}
 vbench vbench 0 {vdd}
 
 * ---------------------------------------------------------------- stimulus
-* clk_ref stops after 4000 cycles, at 1 ms
+* clk_ref stops after 4000 cycles, at 1 ms, in the run under data
 venable enable_source 0 pwl(0 0 10u 0 10.02u {vdd})
 renable enable_source enable 1k
 vclock  clock_source 0 pulse(0 {vdd} 0 2n 2n 123n 250n 4000)
@@ -35,21 +35,29 @@ xrx  clk data q vbench 0 receiver
 .tran 1u 1.1m 0 100n
 
 .control
-save v(clk) v(done) v(xdut.xcore.gate)
+save v(clk) v(done) v(xdut.xcore.gate) v(vbench)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
-* quiet din
+* quiet din, the reference stopped once done rises
+stop when v(done) > 0.6
 run
+let last   = length(time) - 1
+let cycles = floor(time[last] / 250n) + 1
+let high   = v(vbench)[last]
+alter @vclock[pulse] = [ 0 $&high 0 2n 2n 123n 250n $&cycles ]
+delete all
+resume
 rusage all
 let gate = v(xdut.xcore.gate)
 wrdata cal_quiet.dat clk done gate trim0 trim1 trim2 trim3 trim4 trim5
 
-* data on din from 20 us
+* data on din from 20 us, the reference running to 1 ms
 alterparam data_on=1
 reset
+alter @vclock[pulse] = [ 0 $&high 0 2n 2n 123n 250n 4000 ]
 run
 rusage all
 let gate = v(xdut.xcore.gate)

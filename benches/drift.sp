@@ -38,6 +38,10 @@ xcore din enable osc_en done vbp vbn clk ddin vdda 0 gated_core
 xrx     clk ddin q vbench 0 receiver
 xsense  clk_sense clk vbench 0 sg13g2_buf_1
 
+* The run at 27 C is left out where only the settling is judged (room_run = 0).
+.param room_run = 1
+.csparam room_run = {room_run}
+
 .tran 1u 400u 0 100n
 
 .control
@@ -48,9 +52,11 @@ set wr_vecnames
 option numdgt=8
 wrdata drift_run.dat clk
 
-option temp=27
-run
-wrdata drift_27.dat clk
+if room_run > 0.5
+  option temp=27
+  run
+  wrdata drift_27.dat clk
+end
 .endc
 
 .end

@@ -540,6 +540,111 @@ edge of 3.93 ns and a ddin edge of 4.31 ns, code 6, a period error of
 0.53 %, done 687.5 µs after enable and no bit error, as before the first
 fix. The other corners and the cal samples were not rerun on it.
 
+1.20 Whole-circuit runs spent on the clk_ref buffer
+---------------------------------------------------
+
+Failure: a cdr run took about 60 minutes of CPU and a cal sample 45 to 55,
+so CI took 96 to 113 minutes of its 120 and cal_data ran outside it.
+
+Cause: the kit input buffer on clk_ref and its 130 fF pin load. Every time
+point evaluates every transistor of the IP, and the buffer's fast inner
+nodes and the 130 ps tail of its load added about 160 points to each clk_ref
+cycle. The first 200 µs of the cal deck at tt (signoff sim, extracted core
+and bias, three runs side by side) are compared in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clk_ref path into the bridge
+     - Time points
+     - Newton iterations
+     - CPU
+   * - kit buffer, 130 fF pin load (as before)
+     - 224,720
+     - 660,767
+     - 611 s
+   * - straight from the port, 3.7 fF
+     - 64,222
+     - 151,310
+     - 134 s
+   * - straight from the port, 14.8 fF
+     - 78,270
+     - 179,535
+     - 160 s
+
+Fix: clk_ref enters the bridge straight from the port, loaded by A of the
+routed clock-tree root (clkbuf_0_clk_ref, an sg13g2_buf_4), 3.7 fF in the
+kit's typical Liberty. The 11 fF of wire that the flow's SPEF gives that net
+runs to a pin on the edge of the flow's own die, and is left out. The other
+logic inputs and every logic output keep their kit buffers. The same 3.7 fF
+segment, run again two hours later beside one other run, took 161 s for the
+same 151,310 iterations, so CPU figures on this machine move by about 20 %
+from hour to hour.
+
+1.21 The next cost: four breakpoints in every clk_ref cycle
+-----------------------------------------------------------
+
+Failure: with the buffer gone, cdr runs still took 18.5 minutes of CPU
+(signoff sim at tt and ss, seven runs on the eight cores), against the
+architecture's 15.
+
+Cause: the reference pulse. The time points of one cal sample at tt are
+given per phase in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase of the cal run (tt, sample 2)
+     - Time points per µs
+   * - ring held, clk_ref running (0 to 110 µs)
+     - 250
+   * - calibrating, clk_ref running
+     - 303
+   * - after done, clk_ref stopped
+     - 76
+
+Inside one clk_ref cycle the step restarts at 0.2 to 40 ps after each of the
+four corners of the pulse and doubles from there, about 67 accepted points
+a cycle. A deck of the pulse, its 1 kΩ and 3.7 fF alone gives 61 accepted and
+7.5 rejected points a cycle, and 51 to 62 with no load, 10 ns edges or a PWL
+source, so the count comes from ngspice's restart at each source breakpoint
+and not from the IP. Between ring edges the step is held near 27 ns by the
+truncation error of the slowly ramping stage nodes, and each clk edge costs
+about 150 points. In the cdr bench clk_ref ran to 1 ms, so about 28 % of its
+cycles came after done.
+
+Attempts, each recorded:
+
+- An event-driven reference (d_osc, an AND with done, and a dac_bridge with
+  2 ns edges through 1 kΩ) stops cleanly at done, but each of its edges
+  forced a step back. The deck of the source alone gave 70 accepted and 16
+  rejected points a cycle, and a cal sample at tt took 793 s against 669 s.
+  It was dropped.
+- A start wait of 50 µs in place of 100 µs would save about 4 % of a run.
+  The drift bench with osc_en 50 µs after enable gave a settle error of
+  0.47 % at tt, 1.81 % at ss and 0.069 % at ff, against the 0.1 % of row
+  bias_settling, so the start wait stays 100 µs.
+
+Fix: the cdr and cal decks stop at done (stop when), cut the pulse to the
+cycles already begun (alter) and resume, as the system that owns the
+reference stops it once done rises. No breakpoint of clk_ref is left after
+done. The run under data of cal_data keeps clk_ref to 1 ms, so a reference
+that runs on after done is still simulated in CI. The cdr packet starts at 0.85 ms in place of
+1.05 ms, which leaves at least ten periods from done + 2 Tb for the period
+error, and the run ends at 1.55 ms. The cdr runs then took 935, 913 and
+906 s at tt, ss and ff, and a cal sample 695 s (signoff sim, four to seven
+runs on the eight cores). CPU at each corner in CI is given in section 2.2.
+
+Two changes order the work of CI. signoff runs a configuration's benches in
+the order of its rows, locked rows first, so cal_data, the longest run at
+about 30 minutes of CPU, started only after the 13 cdr and cal runs when it
+sat in signoff/barsync.toml, and a CI run with it there was projected past
+an hour and stopped. It now has a configuration of its own, signoff/cal_data.toml,
+which starts at once beside the others. The rows bias_settling and
+bias_settling_mismatch read the first run of the drift deck alone (bench
+settle, room_run = 0), since the 27 °C run is needed only by the drift rows,
+which halves 13 of its 15 runs.
+
 2 Calibration codes and CPU time
 ================================
 

@@ -298,7 +298,8 @@ following table.
      - clk_ref enters the logic's bridge straight from the port, loaded by
        the pin of the routed clock-tree root. The reference stops once done
        rises, and the cdr packet starts at 0.85 ms (design notes, sections
-       1.20 and 1.21). Both configurations run at once.
+       1.20 and 1.21). Every configuration runs at once, cal_data in one of
+       its own.
      - CPU of every whole-circuit run (rusage in its log) and the wall time
        that .ci/run prints; the comparison with the landed figures in the
        design notes, section 2.2.
@@ -329,7 +330,7 @@ following table.
      - major
      - cal_data runs in CI, with rows calibration_under_data (code shift at
        most 1) and period_error_under_data (1.5 %) at tt.
-     - cal_data bench in signoff/barsync.toml, every CI run.
+     - cal_data bench in signoff/cal_data.toml, every CI run.
      - yes
    * - M5
      - A pulse of a few hundred nanoseconds on din inside a run of equal

@@ -250,3 +250,41 @@ def test_core_picks_the_worst_release_in_either_order(tmp_path):
 def test_core_rejects_a_record_without_releases(tmp_path):
     with pytest.raises(post.measure.MeasureError):
         core_figures(core_record(tmp_path / "core.dat", released=False))
+
+
+def settle_record(path, early_period=10.1e-6, period=10e-6, stop=400e-6):
+    """Ring released at 110 us, at early_period until 240 us and period after it."""
+    clk, rise = Signal(0), RELEASE + 1e-6
+    while rise < stop:
+        step = early_period if rise < 240e-6 else period
+        clk.set(rise, 1)
+        clk.set(rise + step / 2, 0)
+        rise += step
+    grid = sorted({0.0, stop} | {t + e for t in clk.times for e in (0.0, EDGE)})
+    with open(path, "w") as handle:
+        handle.write("time clk\n")
+        for t in grid:
+            handle.write(f"{t:.12e} {clk.at(t):.6e}\n")
+    return path
+
+
+def settle_figures(path):
+    args = post.argparse.Namespace(data=str(path), release_at=RELEASE, steady_from=250e-6)
+    return post.BENCHES["settle"](args, VDD)
+
+
+def test_settle_known_error(tmp_path):
+    result = settle_figures(settle_record(tmp_path / "settle.dat"))
+    assert result["first_window_count"] == pytest.approx(323.2, abs=0.01)
+    assert result["repeated_window_count"] == pytest.approx(320.0, abs=0.01)
+    assert result["settle_error_pct"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_settle_error_is_unsigned(tmp_path):
+    fast = settle_figures(settle_record(tmp_path / "fast.dat", early_period=9.9e-6))
+    assert fast["settle_error_pct"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_settle_rejects_a_short_record(tmp_path):
+    with pytest.raises(post.measure.MeasureError):
+        settle_figures(settle_record(tmp_path / "short.dat", stop=300e-6))

@@ -129,8 +129,8 @@ The other targets are listed in the following table.
 
 ## 4 Sign-off
 
-The project needs the `signoff` command of this machine. signoff/barsync.toml runs the whole-circuit benches at the corners of signoff/barsync.limits.toml, a copy of the locked limits, on the extractions of the drawn gated_core and bias_trim, and the command benches model (block runs and the Python model at each corner), logic (the Verilator testbench and the Icarus reset test of cal_logic) and flow (cal_logic through the stock OpenROAD flow), and judges every row. signoff/gated_core.toml checks DRC, LVS and extraction of both drawn blocks and runs the core alone (row first_edge_core of signoff/gated_core.limits.toml, and a mismatch row of the project's own). The cal_data bench adds two rows of the project's own at tt: the code found with PRBS data on din may differ by at most one from the quiet code, and the period error after that calibration is at most 1.5 %. The four planted faults (tests/faults/) must each be caught: a half-width vbp copy in bias_trim by row first_edge_core, a misdrawn clear net in gated_core by its LVS (both in signoff/gated_core.toml), trim bit 3 of bias_trim with half its units by row model_match, and a period counter of cal_logic that starts at one by row logic_bench (both in signoff/barsync.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints, so the IP is not signed off while a row stands there.
+The project needs the `signoff` command of this machine. signoff/barsync.toml runs the whole-circuit benches at the corners of signoff/barsync.limits.toml, a copy of the locked limits, on the extractions of the drawn gated_core and bias_trim, and the command benches model (block runs and the Python model at each corner), logic (the Verilator testbench and the Icarus reset test of cal_logic) and flow (cal_logic through the stock OpenROAD flow), and judges every row. signoff/gated_core.toml checks DRC, LVS and extraction of both drawn blocks and runs the core alone (row first_edge_core of signoff/gated_core.limits.toml, and a mismatch row of the project's own). signoff/cal_data.toml holds the calibration under PRBS data on din, with two rows of the project's own at tt: the code found with data may differ by at most one from the quiet code, and the period error after that calibration is at most 1.5 %. It is a configuration of its own because signoff runs a configuration's benches in the order of its rows, locked rows first, so inside signoff/barsync.toml this longest run would start last. The four planted faults (tests/faults/) must each be caught: a half-width vbp copy in bias_trim by row first_edge_core, a misdrawn clear net in gated_core by its LVS (both in signoff/gated_core.toml), trim bit 3 of bias_trim with half its units by row model_match, and a period counter of cal_logic that starts at one by row logic_bench (both in signoff/barsync.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints, so the IP is not signed off while a row stands there.
 
 The benches run under Gear integration at reltol 1e-4, trtol 1 and chgtol 1e-15 with a 100 ns maximum step. The default chgtol lets a latch inside a kit cell flip in one step unseen, so the receiver flip-flop changed q with clk low (Barsync design notes, sections 1.10 and 1.11); the flop bench keeps the kit flip-flop alone as a test of those settings.
 
-clk_ref enters the logic's bridge straight from the port, loaded by the input pin of the routed clock-tree root, because a kit buffer there cost every transistor of the IP a time point at each of its inner edges. The cdr and cal benches stop clk_ref once done rises, as the system that owns the reference would stop it, and cal_data keeps it running to 1 ms, so a reference that runs on after done is simulated too (Barsync design notes, sections 1.20 and 1.21).
+clk_ref enters the logic's bridge straight from the port, loaded by the input pin of the routed clock-tree root, because a kit buffer there cost every transistor of the IP a time point at each of its inner edges. The cdr and cal benches stop clk_ref once done rises, as the system that owns the reference would stop it, and the run under data of cal_data keeps it running to 1 ms, so a reference that runs on after done is simulated too (Barsync design notes, sections 1.20 and 1.21).
