@@ -550,7 +550,9 @@ Cause: the kit input buffer on clk_ref and its 130 fF pin load. Every time
 point evaluates every transistor of the IP, and the buffer's fast inner
 nodes and the 130 ps tail of its load added about 160 points to each clk_ref
 cycle. The first 200 µs of the cal deck at tt (signoff sim, extracted core
-and bias, three runs side by side) are compared in the following table.
+and bias, three runs side by side) are compared in the following table. The
+times in this section and the next are ngspice's analysis times, which count
+elapsed time. With no more runs than cores they are close to CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -711,8 +713,9 @@ samples at tt.
 make cal_data last ran before the base of 78 units and the drawn blocks
 (schematic, base of 70): code 29 quiet and 30 with PRBS data on din from
 enable, a shift of one code (row calibration_under_data, at most 1), and a
-period error of 0.42 % under data. It has not been repeated on the current
-design.
+period error of 0.42 % under data. It was not repeated on the design of
+that run. It now runs in every CI run, and section 2.2 gives its figures on
+the drawn blocks.
 
 The CPU time of each bench is given in the following table, read from
 process snapshots and file times during that run, in which other runs
@@ -870,6 +873,118 @@ The spec check of signoff/barsync.toml took 7576 s, the two waves of cal
 samples setting it. The first wave ran beside the cdr runs and one other
 simulation for half its time, the second beside the short runs, the core
 configuration and one other simulation.
+
+2.2 CI run on commit 3200c64
+----------------------------
+
+The .ci/run of commit 3200c64 (fresh clone, empty HOME, ../shared beside it,
+nothing else running) ended every configuration with SIGNOFF PASS and caught
+the four planted faults. It took 36 min 51 s. The three configurations ran
+at once, on eight, one and two cores. The cdr figures at tt and ss are
+compared with those of the CI run of the design before the clk_ref changes
+(the landed run that the review of the signed-off design compared with) in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (cdr bench)
+     - tt before
+     - tt now
+     - ss before
+     - ss now
+     - ff now
+   * - trim code
+     - 22
+     - 22
+     - 6
+     - 6
+     - 56
+   * - period error after trim
+     - 0.4421 %
+     - 0.4424 %
+     - 0.5300 %
+     - 0.5478 %
+     - 0.1705 %
+   * - first edge after a release in reception
+     - 2.7684 %
+     - 2.7689 %
+     - 0.6827 %
+     - 0.6826 %
+     - 3.4669 %
+   * - done after enable
+     - 715.755 µs
+     - 715.754 µs
+     - 687.505 µs
+     - 687.505 µs
+     - 724.754 µs
+   * - bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The codes and bit errors are the same, the period error is within 0.02 % and
+the first edge within 0.001 % of Tb, and done moved by at most 1 ns. The
+period error at ss moved most because it is now measured from done + 2 Tb to
+the packet at 0.85 ms instead of 1.05 ms. The ten cal samples found codes 17
+to 32, period errors of 0.03 to 0.53 % and done 690.0 to 740.0 µs after
+enable. They are other parts than those of the earlier runs, because the
+kit buffer taken off clk_ref held four devices with mismatch of their own,
+and each later device now draws other values. cal_data found code 22 quiet
+and 23 under data (shift 1, at most 1) and a period error of 0.53 %.
+
+The CPU of each whole-circuit run is given in the following table. ngspice's
+own timer gives elapsed time, so the CPU times come from ps, read every
+3 s from 22 minutes into the run. Runs that ended before that are estimated
+from a reading of ps taken by hand 2 to 6 minutes before they ended, with
+the 0.8 of a core that the sampled runs had over their elapsed time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Budget
+     - Before (cbf3853)
+     - Time points now
+     - CPU now
+   * - cdr, each corner
+     - 15 min
+     - about 60 min
+     - 280,000 to 295,000
+     - 15.5 to 15.7 min (estimated)
+   * - cal, samples 6 to 10
+     - 12 min
+     - 45 to 55 min
+     - 224,800 to 228,200
+     - 10.9 to 11.1 min
+   * - cal, samples 1 to 5
+     - 12 min
+     - 45 to 55 min
+     - 220,800 to 223,800
+     - 11.1 to 11.5 min (estimated)
+   * - cal_data, two calibrations
+     - none
+     - outside CI
+     - 
+     - 28.8 min or more
+   * - drift, two runs
+     - 1 min
+     - 2 to 5 min
+     - 
+     - 2.7 min
+   * - settle, one run of the drift deck
+     - 1 min
+     - (a drift run)
+     - 
+     - 1.2 to 1.5 min
+
+The cdr runs miss the budget of 15 minutes by about 5 %, and the cal samples
+meet their 12 minutes. The calibration itself is now the cost: about 300 time points a microsecond while clk_ref
+runs (section 1.21). The levers left are the settling wait after each trial
+code (six of 16 µs) and the start wait, which the drift bench shows cannot
+shrink to 50 µs. Neither was changed here.
 
 3 Period against the trim code
 ==============================
