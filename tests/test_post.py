@@ -219,12 +219,16 @@ def core_record(path, period=9e-6, offsets=(0.0, 0.0, 0.0), released=True):
             clk.set(rise + period / 2, 0)
             rise += period
         gate.set(stop, 0)
-    grid = sorted({0.0, 400e-6} | {t + e for s in (gate, clk) for t in s.times for e in (0.0, EDGE)}
-                  | {k * 1e-6 for k in range(400)})
+    return write_signals(path, {0.0, 400e-6} | {k * 1e-6 for k in range(400)}, clk=clk, gate=gate)
+
+
+def write_signals(path, times, **signals):
+    """A wrdata record of the signals at the given times and around each of their edges."""
+    grid = sorted(set(times) | {t + e for s in signals.values() for t in s.times for e in (0.0, EDGE)})
     with open(path, "w") as handle:
-        handle.write("time clk gate\n")
+        handle.write(" ".join(["time", *signals]) + "\n")
         for t in grid:
-            handle.write(f"{t:.12e} {clk.at(t):.6e} {gate.at(t):.6e}\n")
+            handle.write(" ".join([f"{t:.12e}"] + [f"{s.at(t):.6e}" for s in signals.values()]) + "\n")
     return path
 
 
@@ -260,12 +264,7 @@ def settle_record(path, early_period=10.1e-6, period=10e-6, stop=400e-6):
         clk.set(rise, 1)
         clk.set(rise + step / 2, 0)
         rise += step
-    grid = sorted({0.0, stop} | {t + e for t in clk.times for e in (0.0, EDGE)})
-    with open(path, "w") as handle:
-        handle.write("time clk\n")
-        for t in grid:
-            handle.write(f"{t:.12e} {clk.at(t):.6e}\n")
-    return path
+    return write_signals(path, {0.0, stop}, clk=clk)
 
 
 def settle_figures(path):
