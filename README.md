@@ -104,7 +104,7 @@ The rows of signoff/gated_core.toml are given in the following table. Its verdic
 
 <!-- end of results -->
 
-Every row of the three configurations was met in that run, and the four planted faults were caught (those of signoff/barsync.toml in 250 s, those of signoff/gated_core.toml in 321 s). A cdr run took 15.5 to 15.7 minutes of CPU (estimated from ps readings), against the 15 minutes that the architecture budgets, a cal sample 11.1 to 11.5 minutes against 12, and cal_data about 29 (Barsync design notes, section 2.2). The reference runs of the simulator settings (section 4) were made on the schematic. The trim range is not yet shown to cover the corners and mismatch together, and stands in signoff/pending as trim_range.
+Every row of the three configurations was met in that run, and the four planted faults were caught (those of signoff/barsync.toml in 250 s, those of signoff/gated_core.toml in 321 s). A cdr run took 15.5 to 15.7 minutes of CPU (estimated from ps readings), against the 15 minutes that the architecture budgets, a cal sample 10.9 to 11.5 minutes against 12, and cal_data about 29 (Barsync design notes, section 2.2). The reference runs of the simulator settings (section 4) were made on the schematic. The trim range is not yet shown to cover the corners and mismatch together, and stands in signoff/pending as trim_range.
 
 ## 3 Use
 
