@@ -981,7 +981,15 @@ the 0.8 of a core that the sampled runs had over their elapsed time.
      - 1.2 to 1.5 min
 
 The cdr runs miss the budget of 15 minutes by about 5 %, and the cal samples
-meet their 12 minutes. The calibration itself is now the cost: about 300 time points a microsecond while clk_ref
+meet their 12 minutes.
+
+A second .ci/run, of commit 7129b78 (the same circuits, benches and
+configurations, with documents and a test helper changed), gave the same
+three tables and took 45 min 18 s, 18 s over the 45 minutes that CI aims at.
+The machine ran slower that hour: the kit DRC took 223 s against 14 s, and
+cal_data, which sets CI's length as one process with two calibrations,
+took 44 minutes against 36. CI therefore has no margin on the 45 minutes
+yet, and the next step is a shorter cal_data. The calibration itself is now the cost: about 300 time points a microsecond while clk_ref
 runs (section 1.21). The levers left are the settling wait after each trial
 code (six of 16 µs) and the start wait, which the drift bench shows cannot
 shrink to 50 µs. Neither was changed here.
