@@ -141,7 +141,9 @@ def cal(args, vdd):
 def cal_data(args, vdd):
     quiet = waves.read_wrdata(args.data, needed=CAL_VECTORS)
     busy = waves.read_wrdata(args.busy, needed=CAL_VECTORS)
-    quiet_figures, _, _ = calibration(quiet, vdd, args.enable_at, quiet["time"][-1])
+    if not edges(quiet, "done", vdd):
+        raise measure.MeasureError("done never rises in the quiet run")
+    quiet_code = code_at_end(quiet, vdd)
 
     done = edges(busy, "done", vdd)
     if not done:
@@ -150,12 +152,31 @@ def cal_data(args, vdd):
     start = max(done[0], args.data_until) + 2 * BIT_TIME
     period = measure.mean_period(edges(busy, "clk", vdd), start, busy["time"][-1])
     return {
-        "code_quiet": quiet_figures["trim_code"],
+        "code_quiet": quiet_code,
         "code_data": code,
-        "code_shift": abs(code - quiet_figures["trim_code"]),
+        "code_shift": abs(code - quiet_code),
         "done_time_us": (done[0] - args.enable_at) * 1e6,
         "period_error_pct": measure.period_error_pct(period, BIT_TIME),
     }
+
+
+def run_cost(args):
+    """CPU minutes and accepted time points of a whole-circuit run.
+
+    The CPU is what scripts/ngspice_cpu.sh read from the kernel at the end of
+    the run; each row of a wrdata record is one accepted time point.
+    """
+    try:
+        with open(args.cpu) as handle:
+            seconds = float(handle.read())
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"no CPU time of the run: {error}") from error
+    records = [args.data] + ([args.busy] if args.bench == "cal_data" else [])
+    points = 0
+    for name in records:
+        with open(name) as handle:
+            points += sum(1 for line in handle if line.strip()) - 1
+    return {"cpu_min": seconds / 60, "time_points": points}
 
 
 def pdn(args, vdd):
@@ -287,6 +308,8 @@ def main(argv=None):
     parser.add_argument("--data-until", type=float, default=0.9e-3)
     parser.add_argument("--release-at", type=float, default=110e-6)
     parser.add_argument("--steady-from", type=float, default=250e-6)
+    parser.add_argument("--cost", action="store_true", help="print cpu_min and time_points of the run")
+    parser.add_argument("--cpu", default="cpu_seconds.txt", help="--cost: the file of scripts/ngspice_cpu.sh")
     parser.add_argument("--sharp", default="flop_sharp.dat", help="flop: the record with sharp clk edges")
     parser.add_argument("--clock-edges", type=int, default=200, help="flop: rising clk edges in each record")
     args = parser.parse_args(argv)
@@ -296,12 +319,15 @@ def main(argv=None):
         args.room = os.path.join(os.environ["SIGNOFF_DIR"], args.room)
         args.busy = os.path.join(os.environ["SIGNOFF_DIR"], args.busy)
         args.sharp = os.path.join(os.environ["SIGNOFF_DIR"], args.sharp)
+        args.cpu = os.path.join(os.environ["SIGNOFF_DIR"], args.cpu)
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
         parser.error("no supply: give --vdd or set SIGNOFF_VDD")
 
     try:
         figures = BENCHES[args.bench](args, vdd)
+        if args.cost:
+            figures.update(run_cost(args))
     except (measure.MeasureError, waves.WaveError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

@@ -28,7 +28,7 @@ viref reference iref 0
 * ---------------------------------------------------------------- device
 xdut din enable clk_ref iref clk data done trim0 trim1 trim2 trim3 trim4 trim5
 + vdda vddd 0 barsync
-xrx  clk data q vbench 0 receiver
+xrx  clk data 0 receiver_pins
 
 * The run ends at 0.85 ms, which leaves at least seven periods after
 * done + 2 Tb for the trimmed period.
@@ -49,6 +49,8 @@ alter @vclock[pulse] = [ 0 $&high 0 2n 2n 123n 250n $&cycles ]
 delete all
 resume
 rusage all
+* CPU of the run, read from the kernel (ngspice's timer gives elapsed time)
+shell sh $ROOT/scripts/ngspice_cpu.sh cpu_seconds.txt
 
 let gate   = v(xdut.xcore.gate)
 set wr_singlescale

@@ -49,6 +49,8 @@ alter @vclock[pulse] = [ 0 $&high 0 2n 2n 123n 250n $&cycles ]
 delete all
 resume
 rusage all
+* CPU of the run, read from the kernel (ngspice's timer gives elapsed time)
+shell sh $ROOT/scripts/ngspice_cpu.sh cpu_seconds.txt
 
 let gate   = v(xdut.xcore.gate)
 let i_vdda = i(vdda)

@@ -35,7 +35,7 @@ xbias iref t0 t1 t2 t3 t4 t5 enable vbp vbn vdda 0 bias_trim
 xcore din enable osc_en done vbp vbn clk ddin vdda 0 gated_core
 
 * ---------------------------------------------------------------- loads
-xrx     clk ddin q vbench 0 receiver
+xrx     clk ddin 0 receiver_pins
 xsense  clk_sense clk vbench 0 sg13g2_buf_1
 
 * The run at 27 C is left out where only the settling is judged (room_run = 0).

@@ -1,5 +1,5 @@
 * ==============================================================================
-* fixtures.sp   bench reference source and receiver flip-flop
+* fixtures.sp   bench reference source, receiver flip-flop and its pin loads
 * ==============================================================================
 
 * ---------------------------------------------------------------- reference
@@ -15,3 +15,13 @@ xout   out   diode vsupply vsupply sg13_lv_pmos w=4u l=4u ng=1 m=1
 .subckt receiver clk data q vsupply vss
 xflop q q_n clk data vsupply vsupply vss sg13g2_dfrbp_1
 .ends receiver
+
+* ---------------------------------------------------------------- receiver pins
+* The receiver's pin loads alone, for the benches that read no q: CLK 2.80 fF
+* and D 1.55 fF, the pin capacitances of sg13g2_dfrbp_1 in the kit's typical
+* Liberty (1.20 V, 25 C). Its 34 transistors are a sixth of the devices of a
+* whole-circuit run, and every time point evaluates them.
+.subckt receiver_pins clk data vss
+cclk  clk  vss 2.80f
+cdata data vss 1.55f
+.ends receiver_pins

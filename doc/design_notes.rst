@@ -647,6 +647,108 @@ bias_settling_mismatch read the first run of the drift deck alone (bench
 settle, room_run = 0), since the 27 °C run is needed only by the drift rows,
 which halves 13 of its 15 runs.
 
+1.22 cal_data on the critical path, and cdr just over its budget
+-----------------------------------------------------------------
+
+Failure: after section 1.21, cal_data took about 29 minutes of CPU in one
+process and set the length of CI (36 min 51 s and 45 min 18 s for the same
+circuits, section 2.2), and a cdr run took about 15.6 minutes against the 15
+of the architecture's CPU budget. The CPU figures of section 2.2 were read
+from ps by hand, because ngspice's rusage gives elapsed time on this build.
+
+Causes, read from the runs' records:
+
+- The quiet run of cal_data went on for 375 µs after done, with the
+  reference stopped, to measure a period that no row reads (28,000 points
+  of its 243,000).
+- The run under data kept clk_ref running to 1 ms, about 270 µs after
+  done, at 250 points a microsecond.
+- cal, cal_data and the drift deck carried the receiver flip-flop (34 kit
+  transistors of the about 220 in a whole-circuit run), though none of them
+  reads q. Every Newton iteration evaluates every transistor, and the
+  matrix load is 90 % of a run's time (cdr at tt: 840 s of 938 s).
+- cdr is at the floor of section 1.21. Of its 295,463 points (signoff sim at
+  tt, two runs on the eight cores), 214,000 fall in the 726 µs up to done
+  (250 a microsecond with the ring held, 303 while calibrating) and 81,000
+  in the 825 µs after it (76 a microsecond quiet, 108 in the packet).
+
+Fix:
+
+- scripts/ngspice_cpu.sh, called from the .control blocks of cdr, cal and
+  cal_data, reads the CPU of its ngspice process from the kernel (utime and
+  stime), and the posts print it as cpu_min with the accepted time points
+  as time_points, so every CI run measures the budget.
+- The quiet run of cal_data ends 1 µs after done (its last trim bit
+  settles 1.6 ns after done crosses half the supply), and its post reads
+  only the code there. The run under data stops the reference at done,
+  as cdr and cal do. The only path from clk_ref to an analog net is
+  through the logic's outputs, and the logic bench holds trim, done and
+  osc_en for its hold cycles of clk_ref after done, so no analog case is
+  lost with it.
+- cal, cal_data and drift load clk and data (ddin in drift) with the
+  receiver's pin capacitances alone: CLK 2.80 fF and D 1.55 fF of
+  sg13g2_dfrbp_1 in the kit's typical Liberty (benches/fixtures.sp,
+  receiver_pins). cdr keeps the kit flip-flop, since its rows count the
+  bits that it samples. The receiver's transistors come after the IP's in
+  the netlist, so the mismatch samples draw the same values as before.
+
+Runs (signoff sim at tt, up to twelve runs on the eight cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - cal, ten samples: codes
+     - 17 to 32
+     - 17 to 32 (the same code in each sample)
+   * - cal, ten samples: period error
+     - 0.03 to 0.53 %
+     - 0.025 to 0.528 %
+   * - cal, ten samples: CPU
+     - 10.9 to 11.5 min (ps)
+     - 9.07 to 9.25 min (cpu_min)
+   * - cal_data: codes quiet and under data
+     - 22 and 23
+     - 22 and 23
+   * - cal_data: period error under data
+     - 0.53 %
+     - 0.526 %
+   * - cal_data: time points of the quiet run
+     - 242,867
+     - 214,868
+   * - cal_data: time points of the run under data
+     - not read
+     - 261,298
+   * - cal_data: CPU
+     - about 29 min (ps)
+     - 20.0 min (cpu_min)
+   * - drift at tt: drift at -40 and 85 C
+     - 0.52 and 2.07 %
+     - 0.525 and 2.071 %
+   * - cdr at tt: CPU (unchanged deck)
+     - 15.5 to 15.7 min (ps, estimated)
+     - 15.65 min (cpu_min), 295,463 points
+
+Attempts at the cdr budget, each recorded (the first three in section 1.21):
+
+1. An event-driven reference (d_osc): 793 s against 669 s on a cal sample.
+2. A start wait of 50 µs: bias_settling missed (0.47 % at tt, 1.81 % at ss).
+3. The reference stopped at done: from about 18.5 to 15.6 minutes.
+4. A reference without breakpoints, 0.6·(1 + tanh(43.7·sin(2π·4 MHz·t))),
+   which has 2 ns from 10 to 90 %: the source, 1 kΩ and 3.7 fF alone took
+   109 accepted and 40 rejected points a cycle, against 61 and 7.5 for the
+   pulse, because the truncation error then resolves each fast edge.
+5. The extracted gated_core with its parallel fingers merged, as bias_trim
+   is: 84 devices in place of 90, about 3 % of a run, too little to count
+   and not taken.
+
+The levers left are in the design: the six settling waits of 16 µs after
+each trial code (about 10 % of a cdr run) and the receiver, which the cdr
+rows need. The settling wait is an architecture budget and was not changed
+here. The cdr figure stays in signoff/pending with its measured CPU.
+
 2 Calibration codes and CPU time
 ================================
 

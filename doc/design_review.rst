@@ -297,12 +297,14 @@ following table.
      - major
      - clk_ref enters the logic's bridge straight from the port, loaded by
        the pin of the routed clock-tree root. The reference stops once done
-       rises, and the cdr packet starts at 0.85 ms (design notes, sections
-       1.20 and 1.21). Every configuration runs at once, cal_data in one of
-       its own.
-     - CPU of every whole-circuit run (rusage in its log) and the wall time
-       that .ci/run prints; the comparison with the landed figures in the
-       design notes, section 2.2.
+       rises, and the cdr packet starts at 0.85 ms. The quiet run of
+       cal_data ends at done, and the benches that read no q load clk with
+       the receiver's pin capacitances (design notes, sections 1.20 to
+       1.22). Every configuration runs at once, cal_data in one of its own.
+     - cpu_min and time_points of every cdr, cal and cal_data run and the
+       wall time that .ci/run prints; the comparison with the landed
+       figures in the design notes, section 2.2. cdr misses its 15 minutes
+       by about 4 % and stands in signoff/pending (section 1.22).
      - yes
    * - M2
      - The trim range covers the corners and mismatch only one at a time.

@@ -287,3 +287,28 @@ def test_settle_error_is_unsigned(tmp_path):
 def test_settle_rejects_a_short_record(tmp_path):
     with pytest.raises(post.measure.MeasureError):
         settle_figures(settle_record(tmp_path / "short.dat", stop=300e-6))
+
+
+# ---------------------------------------------------------------- run cost
+def cost_args(tmp_path, bench="cal", cpu="672.0\n"):
+    """Records of 4 and 3 rows (write_signals adds a row one edge after t = 0)."""
+    data = write_signals(tmp_path / "cal.dat", {0.0, 1e-6, 2e-6}, clk=Signal(0))
+    busy = write_signals(tmp_path / "busy.dat", {0.0, 1e-6}, clk=Signal(0))
+    path = tmp_path / "cpu_seconds.txt"
+    if cpu is not None:
+        path.write_text(cpu)
+    return post.argparse.Namespace(bench=bench, data=str(data), busy=str(busy), cpu=str(path))
+
+
+def test_run_cost_reads_cpu_and_counts_points(tmp_path):
+    assert post.run_cost(cost_args(tmp_path)) == {"cpu_min": pytest.approx(11.2), "time_points": 4}
+
+
+def test_run_cost_counts_both_records_of_cal_data(tmp_path):
+    assert post.run_cost(cost_args(tmp_path, bench="cal_data"))["time_points"] == 7
+
+
+@pytest.mark.parametrize("cpu", [None, "", "ngspice_cpu.sh: no ngspice process\n"])
+def test_run_cost_rejects_a_missing_cpu_time(tmp_path, cpu):
+    with pytest.raises(post.measure.MeasureError):
+        post.run_cost(cost_args(tmp_path, cpu=cpu))

@@ -140,4 +140,4 @@ The project needs the `signoff` command of this machine. signoff/barsync.toml ru
 
 The benches run under Gear integration at reltol 1e-4, trtol 1 and chgtol 1e-15 with a 100 ns maximum step. The default chgtol lets a latch inside a kit cell flip in one step unseen, so the receiver flip-flop changed q with clk low (Barsync design notes, sections 1.10 and 1.11); the flop bench keeps the kit flip-flop alone as a test of those settings.
 
-clk_ref enters the logic's bridge straight from the port, loaded by the input pin of the routed clock-tree root, because a kit buffer there cost every transistor of the IP a time point at each of its inner edges. The cdr and cal benches stop clk_ref once done rises, as the system that owns the reference would stop it, and the run under data of cal_data keeps it running to 1 ms, so a reference that runs on after done is simulated too (Barsync design notes, sections 1.20 and 1.21).
+clk_ref enters the logic's bridge straight from the port, loaded by the input pin of the routed clock-tree root, because a kit buffer there cost every transistor of the IP a time point at each of its inner edges. The cdr, cal and cal_data benches stop clk_ref once done rises, as the system that owns the reference would stop it; the logic bench holds the code, done and osc_en while clk_ref runs on after done. cal, cal_data and drift, which read no q, load clk and data with the receiver flip-flop's pin capacitances from the kit's Liberty in place of its transistors, and cdr, cal and cal_data print the CPU and time points of each run (cpu_min, time_points; Barsync design notes, sections 1.20 to 1.22).
