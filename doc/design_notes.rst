@@ -1096,6 +1096,53 @@ runs (section 1.21). The levers left are the settling wait after each trial
 code (six of 16 µs) and the start wait, which the drift bench shows cannot
 shrink to 50 µs. Neither was changed here.
 
+2.3 CI run on commit 44904e2
+----------------------------
+
+The .ci/run of commit 44904e2 (fresh clone, empty HOME, ../shared beside it,
+nothing else running) ended every configuration with SIGNOFF PASS and caught
+the four planted faults in 37 min 37 s. The cdr figures at tt, ss and ff
+are those of section 2.2 to the last digit (codes 22, 6 and 56, period
+errors 0.4424, 0.5478 and 0.1705 %, done 715.754, 687.505 and 724.754 µs,
+no bit error), because the cdr deck did not change. The ten cal samples
+found the same code each as in section 2.2 (17 to 32), and cal_data found
+code 22 quiet and 23 under data with a period error of 0.526 %. signoff/barsync.toml
+now sets the length of CI (its rows took 1,991 s and its faults 242 s), and
+cal_data ended well before it.
+
+The CPU of each whole-circuit run, as its post printed it, is given in the
+following table. Eleven runs shared the eight cores, which raises the CPU of
+each above that of a run with fewer beside it (cdr at tt: 17.1 against
+15.65 minutes, section 1.22).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Budget
+     - Before (cbf3853)
+     - Time points
+     - CPU (cpu_min)
+   * - cdr, tt, ss and ff
+     - 15 min
+     - about 60 min
+     - 295,463, 279,885 and 293,054
+     - 17.11, 16.78 and 16.66 min
+   * - cal, ten samples
+     - 12 min
+     - 45 to 55 min
+     - 219,941 to 227,297
+     - 9.69 to 10.80 min
+   * - cal_data, two calibrations
+     - none
+     - outside CI
+     - 476,166
+     - 22.66 min
+
+The cal samples meet their budget. The cdr runs miss theirs by 4 % run
+nearly alone and by 11 to 14 % in CI, and the item stays in signoff/pending
+(section 1.22).
+
 3 Period against the trim code
 ==============================
 
