@@ -749,6 +749,127 @@ each trial code (about 10 % of a cdr run) and the receiver, which the cdr
 rows need. The settling wait is an architecture budget and was not changed
 here. The cdr figure stays in signoff/pending with its measured CPU.
 
+1.23 Period mismatch set by the bias chain (open)
+-------------------------------------------------
+
+Failure: the trim range covers the corners and mismatch one at a time, not
+together (design review, finding M2). The code extremes over process are fs
+at 1.08 V, -40 °C with bcs passives and ff at 1.32 V, 85 °C with wcs
+passives, found with the trim_sweep deck at codes 0 and 63 at every process
+at those two conditions (signoff sim, extracted core). The codes for
+Tb = 10 µs, with the period following (78 + code)^-k, are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - 1.08 V, -40 °C, bcs
+     - 1.32 V, 85 °C, wcs
+   * - tt
+     - 4.33
+     - 45.12
+   * - ss
+     - 6.53
+     - 40.56
+   * - ff
+     - 4.73
+     - 55.88
+   * - sf
+     - 6.25
+     - 45.61
+   * - fs
+     - 2.46
+     - 45.52
+
+Over ten mismatch samples (a deck that runs codes 0 and 63 in one sample,
+extracted core) the code for Tb spread with a sigma of 6.8 codes at fs and
+6.1 at ff, mean ± 3 sigma -17.3 to 23.4 and 38.0 to 74.9. Five fs samples
+need a code below 0. Even at nominal, fs sits 2.46 codes from the end, inside
+the margin of 4 codes. make crossings runs fs only at 1.2 V and 27 °C, so it
+had not shown this.
+
+Cause: the bias chain that every stage shares. The trim_sweep bench was run
+at tt and code 0 on the schematic netlists over ten samples, once with
+mismatch on every device and once for each group of devices with mismatch on
+that group alone (mm_ok = 0 on every other MOS, in copies of the netlists).
+The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch on
+     - Mean period
+     - Sigma
+     - Share of the variance
+   * - every device
+     - 11.799 µs
+     - 4.24 %
+     - 100 %
+   * - MVBN, the vbn diode (2 × 4 µm)
+     - 11.503 µs
+     - 3.16 %
+     - 56 %
+   * - MMIRN, the mirror into the vbp diode (1.54 × 4 µm)
+     - 11.354 µs
+     - 2.22 %
+     - 27 %
+   * - MVBP, the vbp diode (4 × 4 µm)
+     - 11.431 µs
+     - 0.72 %
+     - 3 %
+   * - MNS of the three ring stages (2 × 4 µm)
+     - 11.436 µs
+     - 0.45 %
+     - 1 %
+   * - MPS of the three ring stages (4 × 4 µm)
+     - 11.423 µs
+     - 0.25 %
+     - 0.3 %
+   * - every other device, the bench's reference mirror included
+     - 11.463 µs
+     - 1.81 %
+     - 18 %
+
+The shares add up to 1.06 of the full run's variance. A device with
+mm_ok = 0 takes no random draw, so a device run alone takes the first values
+of the seed, and MVBN, MMIRN and MVBP saw the same ten values (a spread of
+0.86 of a sigma). Fitted against the drawn Vt, one sigma of MVBN moves the
+period by 3.70 %, of MMIRN by 2.57 % and of MVBP by 0.83 %. MVBN sets every
+stage's pull-down and, through MMIRN, its pull-up, so neither averages over
+the stages. With the kit's coefficients (sigma of Vt 3.9 and 2.2 mV·µm for
+NMOS and PMOS, over the root of the area) and a gm/Id of 26 and 24 per volt
+in weak inversion, a current moves by about 10 %·µm and 5 %·µm over the root
+of the area, so 1 % takes about 100 µm² of NMOS or 27 µm² of PMOS.
+
+Attempts at the fix (not taken into the design yet):
+
+1. MVBN 14 × 28 µm, MMIRN 10.78 × 28 µm, MVBP 10 × 10 µm, MNS 4 × 8 µm and
+   MPS 6 × 6 µm, each at its old W/L. The period sigma at tt, code 0, fell
+   to 1.93 % (extracted, ten samples), but the mean period rose from 12.9 to
+   20.7 µs. An operating point showed why: at the same vbn, a 4 × 8 µm NMOS
+   carried 37.8 nA and a 14 × 28 µm one 131 nA. Long devices of this kit
+   have a lower threshold than short ones of the same W/L, so a mirror must
+   keep its diode's length.
+2. One length in each mirror: MVBN, MMIRN and every MNS at 16 µm (MVBN and
+   MNS 8 µm wide, MMIRN 6.7 µm for the old pull-up to pull-down ratio of
+   0.81 at mid-supply), MVBP and every MPS 8 × 8 µm. The period sigma at
+   code 0 over ten samples was 1.81 % at tt, 2.15 % at ss, 1.08 V, -40 °C,
+   bcs and 1.26 % at ff, 1.32 V, 85 °C, wcs (extracted, trim_sweep). The
+   codes for Tb at base 78 moved to 4.9 (lowest, ss at 1.08 V, -40 °C, bcs;
+   fs 5.9) and 65.0 (ff at 1.32 V, 85 °C, wcs), a current ratio of 1.72
+   between the extremes against 1.66 before.
+
+With a sigma near 2 % the range between codes 4 and 59 must span about
+1.72 × 1.06/0.94 = 1.94, so the base would have to fall to about 55, and
+half an LSB at code 0 (0.91 %) with the count, DNL and jitter terms (1.62 %
+in all) then exceeds the 1.5 % of the period error row. The next steps are therefore the
+rest of the chain that every stage shares (the reference copy MREF and MCOPY,
+4 × 20 µm, in the 18 % of the last group), and a stage whose period follows
+the supply less, which narrows the ratio between the extremes (design review,
+finding N1). The resized devices are not in the design, and the trim range
+stands in signoff/pending.
+
 2 Calibration codes and CPU time
 ================================
 

@@ -312,10 +312,14 @@ following table.
        to 7 codes, and at ff one sample needs code 70 and ends at code 63
        with a period error of 5.0 %.
      - major
-     - Open. Less period mismatch in the bias chain and the starving
-       mirrors, a re-centred range and a configuration that runs where the
-       code is lowest and highest are the next work.
-     - None yet.
+     - Open. The code extremes are fs at 1.08 V, -40 °C, bcs (2.46) and ff
+       at 1.32 V, 85 °C, wcs (55.88), and MVBN and MMIRN give 83 % of the
+       period variance at code 0. Two resizings of the bias chain and the
+       starving mirrors brought the sigma to 1.3 to 2.2 %, not yet enough
+       for a base that keeps the period error budget (design notes,
+       section 1.23).
+     - The group runs and the extreme-corner runs of design notes, section
+       1.23. No configuration holds the range yet.
      - no
    * - M3
      - make core drew the two blocks and extracted bias_trim, and stopped

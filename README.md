@@ -104,7 +104,7 @@ The rows of signoff/gated_core.toml are given in the following table. Its verdic
 
 <!-- end of results -->
 
-Every row of the three configurations was met in that run, and the four planted faults were caught (those of signoff/barsync.toml in 242 s, those of signoff/gated_core.toml in 411 s). Each cdr, cal and cal_data run printed its own CPU (cpu_min, read from the kernel). With eleven runs sharing the 8 cores, a cdr run took 16.7 to 17.1 minutes against the 15 minutes that the architecture budgets, a cal sample 9.7 to 10.8 minutes against 12, and cal_data 22.7. A cdr run with one other beside it took 15.65 minutes at tt, so its budget is missed and stands in signoff/pending as cdr_cpu (Barsync design notes, sections 1.22 and 2.3). The reference runs of the simulator settings (section 4) were made on the schematic. The trim range is not yet shown to cover the corners and mismatch together, and stands in signoff/pending as trim_range.
+Every row of the three configurations was met in that run, and the four planted faults were caught (those of signoff/barsync.toml in 242 s, those of signoff/gated_core.toml in 411 s). Each cdr, cal and cal_data run printed its own CPU (cpu_min, read from the kernel). With eleven runs sharing the 8 cores, a cdr run took 16.7 to 17.1 minutes against the 15 minutes that the architecture budgets, a cal sample 9.7 to 10.8 minutes against 12, and cal_data 22.7. A cdr run with one other beside it took 15.65 minutes at tt, so its budget is missed and stands in signoff/pending as cdr_cpu (Barsync design notes, sections 1.22 and 2.3). The reference runs of the simulator settings (section 4) were made on the schematic. The trim range is not yet shown to cover the corners and mismatch together: at fs, 1.08 V, −40 °C, bcs the code for Tb is 2.46 even without mismatch, and it stands in signoff/pending as trim_range (Barsync design notes, section 1.23).
 
 ## 3 Use
 
