@@ -859,14 +859,17 @@ Attempts at the fix (not taken into the design yet):
    codes for Tb at base 78 moved to 4.9 (lowest, ss at 1.08 V, -40 °C, bcs;
    fs 5.9) and 65.0 (ff at 1.32 V, 85 °C, wcs), a current ratio of 1.72
    between the extremes against 1.66 before.
+3. The second resizing with the reference copy MREF and MCOPY at
+   8 × 40 µm in place of 4 × 20 µm: the period sigma at tt, code 0, fell from
+   1.81 to 1.55 % over the same ten samples (extracted, trim_sweep).
 
-With a sigma near 2 % the range between codes 4 and 59 must span about
+With a sigma near 2 % at the extremes the range between codes 4 and 59 must span about
 1.72 × 1.06/0.94 = 1.94, so the base would have to fall to about 55, and
 half an LSB at code 0 (0.91 %) with the count, DNL and jitter terms (1.62 %
 in all) then exceeds the 1.5 % of the period error row. The next steps are therefore the
-rest of the chain that every stage shares (the reference copy MREF and MCOPY,
-4 × 20 µm, in the 18 % of the last group), and a stage whose period follows
-the supply less, which narrows the ratio between the extremes (design review,
+rest of the chain that every stage shares (MVBN and MMIRN larger again, and
+the bench's own reference mirror, which the last group holds), and a stage
+whose period follows the supply less, which narrows the ratio between the extremes (design review,
 finding N1). The resized devices are not in the design, and the trim range
 stands in signoff/pending.
 
