@@ -873,6 +873,68 @@ whose period follows the supply less, which narrows the ratio between the extrem
 finding N1). The resized devices are not in the design, and the trim range
 stands in signoff/pending.
 
+1.24 Short pulses on din cleared the ring (open)
+------------------------------------------------
+
+Failure: a pulse of a few hundred nanoseconds on din inside a run of equal
+bits was filtered by the delay stage, so ddin did not move, but edge_xnor
+saw din and ddin differ and cleared the ring. The ring restarted late and
+the last bit of that run was lost at tt (design review, finding M5).
+
+Cause: edge_xnor compared the raw din with the delayed one, so any pulse
+that the delay stage swallowed still looked like an edge to the detector.
+
+Fix, built and measured but not yet in the design: din_filter, a starved stage at half I_osc (MPS 2/4 µm and MNS 1/4 µm,
+half the W/L of the bias diodes) on an 8.4 × 8.4 µm cap_cmim plate, with a
+long-channel threshold inverter and two sharpening inverters. The filtered
+din (dinf) feeds both the delay block and edge_xnor, so ddin and the gate
+carry the same added delay and clk still lines up with data. The width it
+rejects follows the ring's bias. At the trimmed code it rejects pulses of
+up to 0.9/0.8 µs (positive/negative) at tt, 1.1/1.0 µs at ss and
+0.7/0.7 µs at ff, and its delay is 0.93/0.87, 1.16/1.06 and 0.76/0.73 µs
+(schematic, steps of 0.1 µs). At code 63, where the current is highest, tt
+rejects up to 0.6/0.5 µs.
+
+The bench din_pulse_core (bias_trim and the extracted gated_core at code 63,
+din's bit time set to the ring's own period by a first run) sends 30 runs of
+three equal bits, each with one pulse of 50, 150 or 300 ns at 0.2, 1.1, 1.5,
+1.9 or 2.8 bits, in runs of ones and of zeros. Rows pulse_releases,
+pulse_bits_lost and pulse_edges_missed hold each at 0 at tt, ss and ff, and
+the planted fault filter_bypass (the detector wired to the raw din) makes
+30 releases and loses 9 to 12 bits.
+
+Three failures were met on the way:
+
+- The first probe had a dead ring: the instance listed the filter's ports
+  in another order than xschem writes its .subckt line, which shorted en,
+  vbp and vbn. The instance now follows the netlist's order.
+- The first cut, with the ring stage's full mirrors and a 9.6 µm plate,
+  rejected only up to 0.5 µs at tt and code 22, too little at code 63. The
+  mirrors were halved and the plate set to 8.4 µm.
+- With a 0.45 µm threshold PMOS a rising din passed 0.16 µs later than a
+  falling one at tt, which shortens the margin of runs of ones. At 0.6 µm the
+  skew is 0.06 µs at tt, 0.09 µs at ss and 0.04 µs at ff.
+
+sq_buf was not used as the squarer, because its switching point is set by
+the NMOS (the delay stage's 1.88/1.05 µs at tt and 2.01/0.62 µs at ff), so it
+would add that skew again and reject least at ff. The filter's mirrors are
+sized against today's bias diodes and must follow them if those change
+(section 1.23).
+
+Status: the filter, its bench, rows and planted fault were drawn (gated_core
+DRC clean and LVS matched, 102 devices, 18,704 µm² against 16,254 µm²). A
+.ci/run on a fresh clone with them ended signoff/barsync.toml and
+signoff/cal_data.toml with SIGNOFF PASS (cdr codes 22, 6 and 56, no bit
+error, first edge 2.78, 0.60 and 3.56 %, cdr CPU 17.8 to 18.5 minutes), and
+every row of the core configuration was met, the three pulse rows included.
+Its planted faults were still running after 65 minutes, when this note was
+written, because the core configuration, which runs on two cores, gained
+three pulse runs of about 6 minutes of CPU each and the same three again for
+the fault, so that configuration set the length of CI and ran well past the
+45 minutes that CI aims at. The filter was therefore left out of the design
+until the core configuration is rebalanced (more cores for it, or a shorter
+pulse deck).
+
 2 Calibration codes and CPU time
 ================================
 

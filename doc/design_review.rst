@@ -343,8 +343,9 @@ following table.
        bits is filtered by the delay stage but still clears the ring through
        edge_xnor, and the last bit of that run was lost at tt.
      - major
-     - Open. A filter ahead of the edge detector, with a short core deck of
-       its own, is the next work together with M2, since both change
-       gated_core.
-     - None yet.
+     - Open. A starved din filter ahead of the edge detector and the delay
+       block was built, drawn and met rows of its own on a pulse deck of the
+       core, but it is not yet in the design, because its runs put CI past
+       45 minutes (design notes, section 1.24).
+     - The pulse runs of design notes, section 1.24. No row in CI yet.
      - no
