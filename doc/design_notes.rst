@@ -928,10 +928,10 @@ signoff/cal_data.toml with SIGNOFF PASS (cdr codes 22, 6 and 56, no bit
 error, first edge 2.78, 0.60 and 3.56 %, cdr CPU 17.8 to 18.5 minutes), and
 every row of the core configuration was met, the three pulse rows included.
 The core configuration also ended with SIGNOFF PASS, its three planted faults
-caught in 1,294 s, but the run took 65 min 0 s, because the core configuration, which runs on two cores, gained
-three pulse runs of about 6 minutes of CPU each and the same three again for
-the fault, so that configuration set the length of CI and ran well past the
-45 minutes that CI aims at. The filter was therefore left out of the design
+caught in 1,294 s, but the run took 65 min 0 s. The core configuration,
+which runs on two cores, gained three pulse runs of about 6 minutes of CPU
+each and the same three again for the fault, so it set the length of CI and
+ran well past the 45 minutes that CI aims at. The filter was therefore left out of the design
 until the core configuration is rebalanced (more cores for it, or a shorter
 pulse deck).
 
