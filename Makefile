@@ -107,6 +107,8 @@ cal_data: all
 # doc/crossings.rst).
 SWEEP_CORNERS := tt ss ff tt_low_cold
 CROSSINGS     := ss_wcs ff_bcs ff_low tt_high_cold tt_high_hot tt_low_cold tt_low_hot sf fs
+EXTREMES      := tt_low_cold ss_low_cold ff_low_cold sf_low_cold fs_low_cold \
+                 tt_high_hot ss_high_hot ff_high_hot sf_high_hot fs_high_hot
 JOBS          ?= 4
 comma         := ,
 space         := $(subst ,, )
@@ -125,7 +127,9 @@ crossings: all
 	    --at code=0,63 -j $(JOBS) --out $(BUILD)/crossings/sweep > $(BUILD)/crossings-sweep.log 2>&1
 	-signoff sim benches/crossings.toml core pdn --corner $(subst $(space),$(comma),$(CROSSINGS)) \
 	    -j $(JOBS) --out $(BUILD)/crossings/blocks > $(BUILD)/crossings-blocks.log 2>&1
-	python3 scripts/crossings_table.py $(CROSSINGS)
+	-signoff sim benches/crossings.toml trim_sweep --corner $(subst $(space),$(comma),$(filter-out $(CROSSINGS),$(EXTREMES))) \
+	    --at code=0,63 -j $(JOBS) --out $(BUILD)/crossings/sweep > $(BUILD)/crossings-extremes.log 2>&1
+	python3 scripts/crossings_table.py $(CROSSINGS) --extremes $(EXTREMES)
 
 check-condition:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \

@@ -5,10 +5,12 @@
 * ---------------------------------------------------------------- reference
 * The 100 nA is mirrored by kit PMOS on the bench supply, so the pin sees a
 * real output impedance and stops at that rail when the IP opens its path.
+* The pair is 16 x 16 um so that its own mismatch, about 0.3 % of the current
+* each, does not stand in for a reference tolerance that nothing specifies.
 .subckt ref_source out vsupply vss
 iset   diode vss 100n
-xdiode diode diode vsupply vsupply sg13_lv_pmos w=4u l=4u ng=1 m=1
-xout   out   diode vsupply vsupply sg13_lv_pmos w=4u l=4u ng=1 m=1
+xdiode diode diode vsupply vsupply sg13_lv_pmos w=16u l=16u ng=1 m=1
+xout   out   diode vsupply vsupply sg13_lv_pmos w=16u l=16u ng=1 m=1
 .ends ref_source
 
 * ---------------------------------------------------------------- receiver

@@ -28,8 +28,8 @@ set array_columns  17
 set array_w        1
 set array_l        25
 set units {
-    MPREF  pref   70
-    MBASE  vbn    78
+    MPREF  pref   24
+    MBASE  vbn    80
     MU5    unit5  32
     MU4    unit4  16
     MU3    unit3  8
@@ -42,17 +42,17 @@ set units {
 # Columns: name, w, l, drain, gate, source, as in build/xschem/bias_trim.spice.
 # Multi-finger devices are drawn finger by finger.
 set nmos_misc {
-    MCASR     1     1     ncas    ncas  nref
-    MREF      4     20    nref    nref  vss
+    MCASR     4     4     ncas    ncas  nref
+    MREF      16    40    nref    nref  vss
     MCLREF    0.15  0.13  nref    en_b  vss
     MCLCAS    0.15  0.13  ncas    en_b  vss
-    MCASC     1     1     nsw     ncas  ncopy
-    MCOPY     4     20    ncopy   nref  vss
+    MCASC     4     4     nsw     ncas  ncopy
+    MCOPY     16    40    ncopy   nref  vss
     MCLCOPY   0.15  0.13  ncopy   en_b  vss
     MCLSW     0.15  0.13  nsw     en_b  vss
-    MVBN      2     4     vbn     vbn   vss
+    MVBN      16    16    vbn     vbn   vss
     MCLVBN    0.15  0.13  vbn     en_b  vss
-    MMIRN     1.54  4     nmir    vbn   vss
+    MMIRN     10    16    nmir    vbn   vss
     MCLMIR    0.15  0.13  nmir    en_b  vss
     MENN      0.15  0.13  en_b    en    vss
     MINVN0    0.15  0.13  t0_b    t0    vss
@@ -66,7 +66,7 @@ set pmos_misc {
     MSW       0.5   0.5   ncas    en_b  iref
     MPDREF    0.5   0.5   nsw     en_b  pref
     MCLPREF   0.15  0.5   pref    en    vdd
-    MVBP      4     4     vbp     vbp   vdd
+    MVBP      16    8     vbp     vbp   vdd
     MCLVBP    0.15  0.5   vbp     en    vdd
     MPDVBP    0.5   0.5   nmir    en_b  vbp
     MENP      0.15  0.5   en_b    en    vdd

@@ -26,8 +26,8 @@ set tracks(top)    7
 # Columns of each leaf: name, type, w, l, drain, gate, source, as in
 # build/xschem/<cell>.spice. Bulk goes to the rail of its type.
 set devices(cs_stage) {
-    MPS  pmos  4     4     psource  vbp     vdd
-    MNS  nmos  2     4     nsource  vbn     vss
+    MPS  pmos  8     8     psource  vbp     vdd
+    MNS  nmos  8     16    nsource  vbn     vss
     MPI  pmos  0.6   0.13  out      in      psource
     MNI  nmos  0.3   0.13  out      in      nsource
     MPR  pmos  0.3   0.13  out      set_b   vdd

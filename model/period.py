@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from model import ModelError
 
-BASE_UNITS = 78
+BASE_UNITS = 80
 MID_CODE   = 32
 
 

@@ -11,7 +11,7 @@ import re
 import sys
 
 TARGET_US = 9.94
-BASE = 78
+BASE = 80
 CODES = (0, 63)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -30,7 +30,7 @@ The shortest bench of each block was run once at each crossing of the
 architecture's verification plan, outside CI, by make crossings (signoff sim
 of benches/crossings.toml, extracted core, one thread a run). The code for
 {target} µs is fitted to the periods at codes 0 and 63 with the period
-following (78 + code)^-k. The first edge is that of the core bench at code 32,
+following (80 + code)^-k. The first edge is that of the core bench at code 32,
 worst of its nine releases, against half the period measured in the same run.
 The power-down current is that of the pdn bench, vdda and iref together.
 The figures are given in the following table.
@@ -72,11 +72,59 @@ def code_for(periods):
     return (BASE + CODES[0]) * (slow / TARGET_US) ** (1 / k) - BASE
 
 
+EXTREMES_HEADER = """
+The code for {target} µs at every process, at the two conditions where it is
+lowest and highest (1.08 V, -40 °C with bcs passives and 1.32 V, 85 °C with
+wcs passives), is given in the following table. The lowest and the highest
+code over process are marked, and the trim_range configuration runs there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - 1.08 V, -40 °C, bcs
+     - 1.32 V, 85 °C, wcs
+"""
+
+
+def sweep_periods(runs, corner):
+    sweep = pathlib.Path(runs, "sweep", "spec")
+    periods = []
+    for code in CODES:
+        log = sweep / "trim_sweep" / f"{corner}_code_{code:.1f}" / "post.log"
+        periods.append(needed(figures(log), "period_us", log))
+    return periods
+
+
+def extremes_table(runs, corners):
+    """Codes at the low and high condition of each process, the corners named <process>_low_cold and _high_hot."""
+    codes = {}
+    for corner in corners:
+        process, _, condition = corner.partition("_")
+        if condition not in ("low_cold", "high_hot"):
+            raise SystemExit(f"{corner}: an extreme is named <process>_low_cold or <process>_high_hot")
+        codes[process, condition] = code_for(sweep_periods(runs, corner))
+    processes = sorted({process for process, _ in codes})
+    for process in processes:
+        for condition in ("low_cold", "high_hot"):
+            if (process, condition) not in codes:
+                raise SystemExit(f"no run of {process}_{condition}")
+    lowest = min(processes, key=lambda p: codes[p, "low_cold"])
+    highest = max(processes, key=lambda p: codes[p, "high_hot"])
+    lines = [EXTREMES_HEADER.format(target=TARGET_US)]
+    for process in processes:
+        low = f"{codes[process, 'low_cold']:.2f}" + (" (lowest)" if process == lowest else "")
+        high = f"{codes[process, 'high_hot']:.2f}" + (" (highest)" if process == highest else "")
+        lines.append(f"   * - {process}\n     - {low}\n     - {high}\n")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--runs", default="build/crossings")
     parser.add_argument("--out", default="doc/crossings.rst")
+    parser.add_argument("--extremes", nargs="*", default=[], help="corners <process>_low_cold and <process>_high_hot")
     args = parser.parse_args(argv)
 
     lines = [HEADER.format(target=TARGET_US)]
@@ -97,6 +145,8 @@ def main(argv=None):
                      f"     - {needed(core, 'period_us', core_log):.3f}\n"
                      f"     - {needed(core, 'first_edge_error_pct', core_log):.2f}\n"
                      f"     - {needed(pdn, 'pdn_current_na', pdn_log):.3f}\n")
+    if args.extremes:
+        lines += extremes_table(args.runs, args.extremes)
     pathlib.Path(args.out).write_text("".join(lines))
     print(f"wrote {args.out}")
     return 0

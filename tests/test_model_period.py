@@ -44,7 +44,7 @@ def test_prediction_at_held_out_code():
 def test_period_falls_with_code():
     assert TRUE.period(0) > TRUE.period(32) > TRUE.period(63)
     assert TRUE.period(32) == pytest.approx(9.15e-6)
-    assert TRUE.period(32) / TRUE.period(63) == pytest.approx(((78 + 63) / (78 + 32)) ** 0.97)
+    assert TRUE.period(32) / TRUE.period(63) == pytest.approx(((period.BASE_UNITS + 63) / (period.BASE_UNITS + 32)) ** 0.97)
 
 
 def test_asymmetric_coefficient():

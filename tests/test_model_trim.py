@@ -4,13 +4,13 @@
 
 import pytest
 
-from model import ModelError, trim
+from model import ModelError, period, trim
 
 
 def ring(target_code, k=1.0):
     """Period that crosses the decision point near target_code."""
     decision = 318.5 / (trim.PERIODS * trim.REFERENCE_HZ)
-    return lambda code: decision * ((78 + target_code) / (78 + code)) ** k
+    return lambda code: decision * ((period.BASE_UNITS + target_code) / (period.BASE_UNITS + code)) ** k
 
 
 # ---------------------------------------------------------------- count

@@ -28,12 +28,12 @@ C {devices/lab_pin.sym} 20 -810 0 1 {name=l3 lab=ncas}
 C {devices/lab_pin.sym} 20 -840 0 1 {name=l4 lab=vdd}
 T {A PMOS switch stays well on
 with iref near 0.6 V at ss.} -220 -900 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -680 0 0 {name=MCASR l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -680 0 0 {name=MCASR l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -710 0 1 {name=l5 lab=ncas}
 C {devices/lab_pin.sym} -20 -680 0 0 {name=l6 lab=ncas}
 C {devices/lab_pin.sym} 20 -650 0 1 {name=l7 lab=nref}
 C {devices/lab_pin.sym} 20 -680 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -520 0 0 {name=MREF l=20u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -520 0 0 {name=MREF l=40u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -550 0 1 {name=l9 lab=nref}
 C {devices/lab_pin.sym} -20 -520 0 0 {name=l10 lab=nref}
 C {devices/lab_pin.sym} 20 -490 0 1 {name=l11 lab=vss}
@@ -44,12 +44,12 @@ C {devices/lab_pin.sym} 320 -870 0 1 {name=l13 lab=pref}
 C {devices/lab_pin.sym} 280 -840 0 0 {name=l14 lab=en_b}
 C {devices/lab_pin.sym} 320 -810 0 1 {name=l15 lab=nsw}
 C {devices/lab_pin.sym} 320 -840 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -680 0 0 {name=MCASC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -680 0 0 {name=MCASC l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -710 0 1 {name=l17 lab=nsw}
 C {devices/lab_pin.sym} 280 -680 0 0 {name=l18 lab=ncas}
 C {devices/lab_pin.sym} 320 -650 0 1 {name=l19 lab=ncopy}
 C {devices/lab_pin.sym} 320 -680 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -520 0 0 {name=MCOPY l=20u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -520 0 0 {name=MCOPY l=40u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -550 0 1 {name=l21 lab=ncopy}
 C {devices/lab_pin.sym} 280 -520 0 0 {name=l22 lab=nref}
 C {devices/lab_pin.sym} 320 -490 0 1 {name=l23 lab=vss}
@@ -61,19 +61,20 @@ T {A series PMOS takes the supply
 in power-down, because an off
 NMOS would leak far more here.} 420 -900 0 0 0.18 0.18 {}
 T {PMOS unit array} 700 -960 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -840 0 0 {name=MPREF l=25u w=70u ng=70 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -840 0 0 {name=MPREF l=25u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -870 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 740 -840 0 0 {name=l26 lab=pref}
 C {devices/lab_pin.sym} 780 -810 0 1 {name=l27 lab=pref}
 C {devices/lab_pin.sym} 780 -840 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -640 0 0 {name=MBASE l=25u w=78u ng=78 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -640 0 0 {name=MBASE l=25u w=80u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -670 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 740 -640 0 0 {name=l30 lab=pref}
 C {devices/lab_pin.sym} 780 -610 0 1 {name=l31 lab=vbn}
 C {devices/lab_pin.sym} 780 -640 0 1 {name=l32 lab=vdd}
-T {78 units against the 70-unit diode put
-111 nA into vbn at code 0, so B is 78.
-It centres the codes found at ss and ff.} 820 -760 0 0 0.18 0.18 {}
+T {80 units against the 24-unit diode put
+333 nA into vbn at code 0, so B is 80.
+The pair centres the codes found at the
+lowest and highest process corners.} 820 -760 0 0 0.18 0.18 {}
 T {Unit 1u x 25u is sized for the 3-sigma DNL budget at the MSB step. Weights are set by w and ng.} 1140 -960 0 0 0.18 0.18 {}
 T {bit 0} 1160 -910 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -840 0 0 {name=MU0 l=25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -248,12 +249,12 @@ C {devices/lab_pin.sym} -20 -50 0 0 {name=l158 lab=en}
 C {devices/lab_pin.sym} 20 -20 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l160 lab=vss}
 T {output diodes} 240 -280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -50 0 0 {name=MVBN l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -50 0 0 {name=MVBN l=16u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -80 0 1 {name=l161 lab=vbn}
 C {devices/lab_pin.sym} 280 -50 0 0 {name=l162 lab=vbn}
 C {devices/lab_pin.sym} 320 -20 0 1 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 320 -50 0 1 {name=l164 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -190 0 0 {name=MVBP l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -190 0 0 {name=MVBP l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -220 0 1 {name=l165 lab=vdd}
 C {devices/lab_pin.sym} 500 -190 0 0 {name=l166 lab=vbp}
 C {devices/lab_pin.sym} 540 -160 0 1 {name=l167 lab=vbp}
@@ -263,14 +264,18 @@ C {devices/lab_pin.sym} 760 -220 0 1 {name=l169 lab=vbp}
 C {devices/lab_pin.sym} 720 -190 0 0 {name=l170 lab=en_b}
 C {devices/lab_pin.sym} 760 -160 0 1 {name=l171 lab=nmir}
 C {devices/lab_pin.sym} 760 -190 0 1 {name=l172 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -50 0 0 {name=MMIRN l=4u w=1.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -50 0 0 {name=MMIRN l=16u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 760 -80 0 1 {name=l173 lab=nmir}
 C {devices/lab_pin.sym} 720 -50 0 0 {name=l174 lab=vbn}
 C {devices/lab_pin.sym} 760 -20 0 1 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 760 -50 0 1 {name=l176 lab=vss}
-T {1.54u makes the vbp diode current equal to
-the vbn diode current. The copy sits at
-vbp, where DIBL adds about 30 %.} 800 0 0 0 0.18 0.18 {}
+T {Each ring stage's starving mirror keeps its diode's
+length, because long devices of this PDK have a
+lower threshold. MVBN and MVBP carry twice
+the stage currents, and the 256 um2 diodes
+set the period mismatch that every stage
+shares. 10u makes each stage's pull-up
+0.8 of its pull-down at mid-supply.} 800 0 0 0 0.18 0.18 {}
 T {power-down clamps} -60 100 0 0 0.3 0.3 {}
 T {Minimum-length NMOS leak least in this PDK.} -60 130 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MCLREF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

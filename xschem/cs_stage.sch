@@ -16,12 +16,12 @@ C {devices/ipin.sym} -400 -230 0 0 {name=p6 lab=vbn}
 C {devices/iopin.sym} -400 -200 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 -170 0 0 {name=p8 lab=vss}
 T {starved inverter} -120 -450 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=MPS l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=MPS l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l1 sig_type=std_logic lab=psource}
 C {devices/lab_pin.sym} -20 -320 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -320 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {1:1 mirror of the PMOS diode in bias_trim, long and wide
+T {half the PMOS diode in bias_trim at its 8 um length,
 because its mismatch moves the first edge} 60 -335 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -220 0 0 {name=MPI l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=l5 sig_type=std_logic lab=out}
@@ -35,12 +35,12 @@ C {devices/lab_pin.sym} -20 -100 0 0 {name=l10 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l11 sig_type=std_logic lab=nsource}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {small input pair, a few fF on the previous node} 60 -115 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNS l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNS l=16u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l13 sig_type=std_logic lab=nsource}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {1:1 mirror of the NMOS diode in bias_trim, 8 um2 for matching} 60 -15 0 0 0.2 0.2 {}
+T {half the NMOS diode in bias_trim at its 16 um length, 128 um2 for matching} 60 -15 0 0 0.2 0.2 {}
 T {reset} 400 -450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -320 0 0 {name=MPR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -290 0 1 {name=l17 sig_type=std_logic lab=out}

@@ -8,7 +8,7 @@ module cal_logic_reset_tb;
 
     // -------------------------------------------------------------- constants
     localparam real REF_PERIOD  = 250.0;
-    localparam real BASE        = 78.0;
+    localparam real BASE        = 80.0;
     localparam real PERIOD_T32  = 10000.0;
     localparam int  RESETS      = 28;
     localparam int  WAIT_CYCLES = 8000;
