@@ -226,11 +226,13 @@ pytest:
 
 # Every configuration runs at once, each printed when it ends. cal_data is
 # one run, and the core's runs are short, so one and two cores serve them
-# beside the whole-circuit runs.
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIGNOFF_JOBS    ?= $(shell nproc)
-JOBS_cal_data   := 1
-JOBS_gated_core := 2
+# beside the whole-circuit runs. trim_range's twenty runs took 7.4 CPU
+# minutes in all, so one core serves it too.
+SIGNOFF_CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_JOBS     ?= $(shell nproc)
+JOBS_cal_data    := 1
+JOBS_gated_core  := 2
+JOBS_trim_range  := 1
 run_config       = ( signoff run -j $(or $(JOBS_$(1)),$(SIGNOFF_JOBS)) $(2) > $(BUILD)/signoff-$(1).log 2>&1; \
                      echo $$? > $(BUILD)/signoff-$(1).status )
 

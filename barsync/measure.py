@@ -3,10 +3,12 @@
 # ==============================================================================
 
 import bisect
+import math
 
 from barsync import waves
 
 TRIM_BITS = 6
+TRIM_TOP = (1 << TRIM_BITS) - 1
 
 
 class MeasureError(ValueError):
@@ -43,10 +45,23 @@ def trim_code(levels, vdd):
 
 
 def code_margin(code):
-    top = (1 << TRIM_BITS) - 1
-    if not 0 <= code <= top:
+    if not 0 <= code <= TRIM_TOP:
         raise MeasureError(f"code {code} out of range")
-    return min(code, top - code)
+    return min(code, TRIM_TOP - code)
+
+
+def code_for_period(bottom, top, base, target):
+    """k and the code for the target period, from the periods at code 0 and the top code.
+
+    The period follows (base + code)^-k. The code is not clipped to the
+    range, so a part that would need a code past either end shows by how far.
+    """
+    if base <= 0 or target <= 0:
+        raise MeasureError("base and target period must be positive")
+    if not 0 < top < bottom:
+        raise MeasureError(f"period {bottom:g} s at code 0 and {top:g} s at code {TRIM_TOP}: the trim does not shorten it")
+    k = math.log(bottom / top) / math.log((base + TRIM_TOP) / base)
+    return k, base * (bottom / target) ** (1 / k) - base
 
 
 # ---------------------------------------------------------------- data

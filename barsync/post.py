@@ -171,7 +171,11 @@ def run_cost(args):
             seconds = float(handle.read())
     except (OSError, ValueError) as error:
         raise measure.MeasureError(f"no CPU time of the run: {error}") from error
-    records = [args.data] + ([args.busy] if args.bench == "cal_data" else [])
+    records = [args.data]
+    if args.bench == "cal_data":
+        records.append(args.busy)
+    if args.bench == "trim_range":
+        records.append(args.top)
     points = 0
     for name in records:
         with open(name) as handle:
@@ -249,6 +253,29 @@ def trim_sweep(args, vdd):
     return {"period_us": period * 1e6}
 
 
+def trim_range(args, vdd):
+    """Periods at codes 0 and 63 of one sample, and the code for Tb between them."""
+    if args.base is None:
+        raise measure.MeasureError("no base: give --base, the units of the base mirror")
+    if args.periods < 1:
+        raise measure.MeasureError("--periods must be at least 1")
+    periods = []
+    for name, code in ((args.data, 0), (args.top, measure.TRIM_TOP)):
+        columns = waves.read_wrdata(name, needed=TRIM_VECTORS)
+        found = code_at_end(columns, vdd)
+        if found != code:
+            raise measure.MeasureError(f"{name} ran at code {found}, not {code}")
+        rises = edges(columns, "clk", vdd)
+        periods.append(measure.mean_period(rises, args.steady_from, columns["time"][-1], least=args.periods))
+    k, code = measure.code_for_period(*periods, args.base, BIT_TIME)
+    return {
+        "period_code0_us": periods[0] * 1e6,
+        f"period_code{measure.TRIM_TOP}_us": periods[1] * 1e6,
+        "k": k,
+        "code_for_tb": code,
+    }
+
+
 def logic_level(value, vdd):
     if value < 0.2 * vdd:
         return 0
@@ -288,10 +315,11 @@ def flop(args, vdd):
     return figures
 
 
-CAL_VECTORS = ("time", "clk", "done", "gate") + tuple(f"trim{bit}" for bit in range(measure.TRIM_BITS))
+TRIM_VECTORS = ("time", "clk") + tuple(f"trim{bit}" for bit in range(measure.TRIM_BITS))
+CAL_VECTORS = TRIM_VECTORS + ("done", "gate")
 CDR_VECTORS = CAL_VECTORS + ("din", "data", "q", "i_vdda", "i_iref")
 BENCHES = {"cdr": cdr, "cal": cal, "cal_data": cal_data, "drift": drift, "settle": settle, "pdn": pdn, "flop": flop,
-           "core": core, "trim_sweep": trim_sweep}
+           "core": core, "trim_sweep": trim_sweep, "trim_range": trim_range}
 
 
 def main(argv=None):
@@ -306,6 +334,9 @@ def main(argv=None):
     parser.add_argument("--room", default="drift_27.dat", help="drift: the 27 C record")
     parser.add_argument("--busy", default="cal_data.dat", help="cal_data: the record under data")
     parser.add_argument("--data-until", type=float, default=0.9e-3)
+    parser.add_argument("--top", default="trim_high.dat", help="trim_range: the record at code 63")
+    parser.add_argument("--base", type=float, default=None, help="trim_range: base of the bias mirror, in units")
+    parser.add_argument("--periods", type=int, default=4, help="trim_range: whole periods after --steady-from")
     parser.add_argument("--release-at", type=float, default=110e-6)
     parser.add_argument("--steady-from", type=float, default=250e-6)
     parser.add_argument("--cost", action="store_true", help="print cpu_min and time_points of the run")
@@ -318,6 +349,7 @@ def main(argv=None):
         args.data = os.path.join(os.environ["SIGNOFF_DIR"], args.data)
         args.room = os.path.join(os.environ["SIGNOFF_DIR"], args.room)
         args.busy = os.path.join(os.environ["SIGNOFF_DIR"], args.busy)
+        args.top = os.path.join(os.environ["SIGNOFF_DIR"], args.top)
         args.sharp = os.path.join(os.environ["SIGNOFF_DIR"], args.sharp)
         args.cpu = os.path.join(os.environ["SIGNOFF_DIR"], args.cpu)
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))

@@ -312,3 +312,107 @@ def test_run_cost_counts_both_records_of_cal_data(tmp_path):
 def test_run_cost_rejects_a_missing_cpu_time(tmp_path, cpu):
     with pytest.raises(post.measure.MeasureError):
         post.run_cost(cost_args(tmp_path, cpu=cpu))
+
+
+# ---------------------------------------------------------------- trim range
+SETTLED = 126e-6
+
+
+def trim_record(path, period, code, rises=5, first=None):
+    """Ring released at 110 us and stopped at the given rising edge after 126 us.
+
+    first, when given, is the period of the edges before 126 us, as a ring
+    still starting up.
+    """
+    clk, rise, count = Signal(0), RELEASE + period / 2, 0
+    while count < rises:
+        clk.set(rise, 1)
+        if rise > SETTLED:
+            count += 1
+            if count == rises:
+                break
+        clk.set(rise + period / 2, 0)
+        rise += period if first is None or rise + period > SETTLED else first
+    levels = {f"trim{bit}": Signal(code >> bit & 1) for bit in range(6)}
+    return write_signals(path, {0.0}, clk=clk, **levels)
+
+
+def trim_args(tmp_path, code_for_tb, k, base=78.0, codes=(0, 63), rises=(5, 5)):
+    """Records whose periods follow (base + code)^-k and pass Tb at code_for_tb."""
+    periods = [TB * ((base + code_for_tb) / (base + code)) ** k for code in (0, 63)]
+    return post.argparse.Namespace(data=str(trim_record(tmp_path / "low.dat", periods[0], codes[0], rises[0])),
+                                   top=str(trim_record(tmp_path / "high.dat", periods[1], codes[1], rises[1])),
+                                   base=base, steady_from=SETTLED, periods=4)
+
+
+def trim_figures(tmp_path, code_for_tb, k, **given):
+    return post.BENCHES["trim_range"](trim_args(tmp_path, code_for_tb, k, **given), VDD)
+
+
+@pytest.mark.parametrize("code_for_tb, k", [(23.0, 0.97), (5.5, 0.95), (56.0, 1.03)])
+def test_trim_range_known_code(tmp_path, code_for_tb, k):
+    result = trim_figures(tmp_path, code_for_tb, k)
+    assert result["k"] == pytest.approx(k, rel=1e-4)
+    assert result["code_for_tb"] == pytest.approx(code_for_tb, abs=0.01)
+    assert result["period_code0_us"] == pytest.approx(10 * ((78 + code_for_tb) / 78) ** k, rel=1e-5)
+    assert result["period_code63_us"] == pytest.approx(10 * ((78 + code_for_tb) / 141) ** k, rel=1e-5)
+
+
+def test_trim_range_reaches_past_either_end(tmp_path):
+    assert trim_figures(tmp_path, -3.0, 1.0)["code_for_tb"] == pytest.approx(-3.0, abs=0.01)
+    assert trim_figures(tmp_path, 70.0, 1.0)["code_for_tb"] == pytest.approx(70.0, abs=0.01)
+
+
+def test_trim_range_follows_the_base(tmp_path):
+    assert trim_figures(tmp_path, 20.0, 0.96, base=67.0)["code_for_tb"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_trim_range_leaves_out_the_start_up(tmp_path):
+    args = trim_args(tmp_path, 23.0, 0.97)
+    args.top = str(trim_record(tmp_path / "slow_start.dat", 7.0e-6, 63, first=7.5e-6))
+    assert post.BENCHES["trim_range"](args, VDD)["period_code63_us"] == pytest.approx(7.0, rel=1e-5)
+
+
+def test_trim_range_rejects_a_record_at_another_code(tmp_path):
+    # the second run still at code 0, as when alterparam is not followed by reset
+    with pytest.raises(post.measure.MeasureError):
+        trim_figures(tmp_path, 23.0, 0.97, codes=(0, 0))
+
+
+@pytest.mark.parametrize("rises", [(4, 5), (5, 4)])
+def test_trim_range_rejects_a_record_with_too_few_periods(tmp_path, rises):
+    with pytest.raises(post.measure.MeasureError):
+        trim_figures(tmp_path, 23.0, 0.97, rises=rises)
+
+
+def test_trim_range_rejects_a_ring_that_never_starts(tmp_path):
+    args = trim_args(tmp_path, 23.0, 0.97)
+    levels = {f"trim{bit}": Signal(1) for bit in range(6)}
+    args.top = str(write_signals(tmp_path / "dead.dat", {0.0, 400e-6}, clk=Signal(0), **levels))
+    with pytest.raises(post.measure.MeasureError):
+        post.BENCHES["trim_range"](args, VDD)
+
+
+def test_trim_range_rejects_a_missing_record(tmp_path):
+    args = trim_args(tmp_path, 23.0, 0.97)
+    args.top = str(tmp_path / "absent.dat")
+    with pytest.raises(post.waves.WaveError):
+        post.BENCHES["trim_range"](args, VDD)
+
+
+def test_trim_range_rejects_a_trim_that_does_not_shorten_the_period(tmp_path):
+    with pytest.raises(post.measure.MeasureError):
+        trim_figures(tmp_path, 23.0, -0.5)
+
+
+def test_trim_range_needs_the_base(tmp_path):
+    args = trim_args(tmp_path, 23.0, 0.97)
+    args.base = None
+    with pytest.raises(post.measure.MeasureError):
+        post.BENCHES["trim_range"](args, VDD)
+
+
+def test_run_cost_counts_both_records_of_trim_range(tmp_path):
+    args = cost_args(tmp_path, bench="trim_range")
+    args.top = args.busy
+    assert post.run_cost(args)["time_points"] == 7
