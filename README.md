@@ -38,12 +38,12 @@ The sources are arranged as follows.
 | xschem/ | leaf cells cs_stage, sq_buf, edge_xnor, bias_trim |
 | spice/ | hand-written assembly: ring_osc, delay_block, edge_detector, gated_core, cal_logic (d_cosim), barsync |
 | rtl/ | cal_logic in SystemVerilog, its d_cosim wrapper, and in rtl/tb/ its Verilator testbench and Icarus reset test |
-| benches/ | ngspice testbenches cdr, cal, cal_data, drift, pdn, flop (the kit flip-flop alone, a test of the simulator settings), first_edge_core (the core alone), trim_sweep, the model's block runs (model_ring, model_edges, model_noise), and their fixtures |
+| benches/ | ngspice testbenches cdr, cal, cal_data, drift, pdn, flop (the kit flip-flop alone, a test of the simulator settings), first_edge_core (the core alone), trim_sweep, trim_range (codes 0 and 63 of one mismatch sample), the model's block runs (model_ring, model_edges, model_noise), and their fixtures |
 | layout/ | gated_core and bias_trim, each drawn by one Magic script with the kit's device generators (first cuts) |
 | barsync/ | measurement code of the benches (Python) |
 | model/ | Python model of the CDR: period against code, supply and temperature, skew, first-edge offset, jitter estimate and long streams |
 | flow/ | cal_logic through the kit's stock OpenROAD flow |
-| signoff/ | sign-off configurations of the CDR, of the calibration under data and of the drawn blocks, their shared cell list, locked limits and the pending list |
+| signoff/ | sign-off configurations of the CDR, of the calibration under data, of the trim range over mismatch and of the drawn blocks, their shared cell list, locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes and the crossings table |
 
@@ -104,7 +104,7 @@ The rows of signoff/gated_core.toml are given in the following table. Its verdic
 
 <!-- end of results -->
 
-Every row of the three configurations was met in that run, and the four planted faults were caught (those of signoff/barsync.toml in 242 s, those of signoff/gated_core.toml in 411 s). Each cdr, cal and cal_data run printed its own CPU (cpu_min, read from the kernel). With eleven runs sharing the 8 cores, a cdr run took 16.7 to 17.1 minutes against the 15 minutes that the architecture budgets, a cal sample 9.7 to 10.8 minutes against 12, and cal_data 22.7. A cdr run with one other beside it took 15.65 minutes at tt, so its budget is missed and stands in signoff/pending as cdr_cpu (Barsync design notes, sections 1.22 and 2.3). The reference runs of the simulator settings (section 4) were made on the schematic. The trim range is not yet shown to cover the corners and mismatch together: at fs, 1.08 V, −40 °C, bcs the code for Tb is 2.46 even without mismatch, and it stands in signoff/pending as trim_range (Barsync design notes, section 1.23).
+Every row of the three configurations was met in that run, and the four planted faults were caught (those of signoff/barsync.toml in 242 s, those of signoff/gated_core.toml in 411 s). Each cdr, cal and cal_data run printed its own CPU (cpu_min, read from the kernel). With eleven runs sharing the 8 cores, a cdr run took 16.7 to 17.1 minutes against the 15 minutes that the architecture budgets, a cal sample 9.7 to 10.8 minutes against 12, and cal_data 22.7. A cdr run with one other beside it took 15.65 minutes at tt, so its budget is missed and stands in signoff/pending as cdr_cpu (Barsync design notes, sections 1.22 and 2.3). The reference runs of the simulator settings (section 4) were made on the schematic. The trim range is not yet shown to cover the corners and mismatch together: at fs, 1.08 V, −40 °C, bcs the code for Tb is 2.46 even without mismatch (Barsync design notes, section 1.23). The trim range over mismatch is run by signoff/trim_range.toml where the code is lowest and highest (fs at 1.08 V, −40 °C with bcs passives, and ff at 1.32 V, 85 °C with wcs passives). Both of its rows are missed on the current design and stand in signoff/pending with their figures.
 
 ## 3 Use
 
