@@ -1329,6 +1329,62 @@ The cal samples meet their budget. The cdr runs miss theirs by 4 % run
 nearly alone and by 11 to 14 % in CI, and the item stays in signoff/pending
 (section 1.22).
 
+2.4 Length of the trim range runs
+---------------------------------
+
+The trim_range deck first ran each code for 400 µs and read the period from
+250 µs on, as the trim_sweep deck does. A run of both codes took 2.54 to
+2.86 minutes of CPU at fs, 1.08 V, -40 °C, bcs and 1.64 to 1.72 minutes at
+ff, 1.32 V, 85 °C, wcs (samples 1 to 3, cpu_min of the post), nearly all of
+it after osc_en.
+
+The ring settles within a few periods of osc_en. In those records the first
+period at code 63 and fs was 0.09 to 0.12 % longer than the mean from
+250 µs, the first period after 126 µs at most 0.01 % longer, and every
+period from 145 µs on within 0.002 % of it. Each code now runs until the
+third rising clk edge after 126 µs (16 µs after osc_en, the calibration's
+step wait), and the post takes the mean of those two periods. A ring that
+does not start runs on to 400 µs and fails the post.
+
+Both decks were run on samples 1 to 3 at each corner with signoff sim (the
+400 µs deck of commit 04e8aab and the short deck of commit 09e3664). The
+results are given in the following table, the changes being those of the
+short deck against the long one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU, 400 µs
+     - CPU, short
+     - Time points, 400 µs
+     - Time points, short
+     - Period change
+     - Code change
+   * - fs
+     - 2.54 to 2.86 min
+     - 0.40 to 0.43 min
+     - 55,414 to 61,620
+     - 9,067 to 9,789
+     - +0.0008 to +0.0071 %
+     - +0.0002 to +0.0015
+   * - ff
+     - 1.64 to 1.72 min
+     - 0.33 to 0.35 min
+     - 35,680 to 38,100
+     - 8,452 to 8,472
+     - +0.0006 to +0.0029 %
+     - +0.0027 to +0.0032
+
+The short deck reads each period slightly long, because the ring is still
+settling, and moves the code for Tb by less than 0.004 codes against a
+sigma of about 6 codes over mismatch. The signoff run of
+signoff/trim_range.toml at commit 09e3664 took 7.4 minutes of CPU for its
+twenty runs (0.335 to 0.423 minutes each) and 3 min 59 s on two cores, and
+gave the figures of section 1.23. Of the time points of a short run, 57 to
+69 % now fall before 126 µs, in the bias start and the settling that both
+codes simulate.
+
 3 Period against the trim code
 ==============================
 
