@@ -336,7 +336,7 @@ def main(argv=None):
     parser.add_argument("--data-until", type=float, default=0.9e-3)
     parser.add_argument("--top", default="trim_high.dat", help="trim_range: the record at code 63")
     parser.add_argument("--base", type=float, default=None, help="trim_range: base of the bias mirror, in units")
-    parser.add_argument("--periods", type=int, default=4, help="trim_range: whole periods after --steady-from")
+    parser.add_argument("--periods", type=int, default=2, help="trim_range: whole periods after --steady-from")
     parser.add_argument("--release-at", type=float, default=110e-6)
     parser.add_argument("--steady-from", type=float, default=250e-6)
     parser.add_argument("--cost", action="store_true", help="print cpu_min and time_points of the run")

@@ -318,7 +318,7 @@ def test_run_cost_rejects_a_missing_cpu_time(tmp_path, cpu):
 SETTLED = 126e-6
 
 
-def trim_record(path, period, code, rises=5, first=None):
+def trim_record(path, period, code, rises=3, first=None):
     """Ring released at 110 us and stopped at the given rising edge after 126 us.
 
     first, when given, is the period of the edges before 126 us, as a ring
@@ -337,12 +337,12 @@ def trim_record(path, period, code, rises=5, first=None):
     return write_signals(path, {0.0}, clk=clk, **levels)
 
 
-def trim_args(tmp_path, code_for_tb, k, base=78.0, codes=(0, 63), rises=(5, 5)):
+def trim_args(tmp_path, code_for_tb, k, base=78.0, codes=(0, 63), rises=(3, 3)):
     """Records whose periods follow (base + code)^-k and pass Tb at code_for_tb."""
     periods = [TB * ((base + code_for_tb) / (base + code)) ** k for code in (0, 63)]
     return post.argparse.Namespace(data=str(trim_record(tmp_path / "low.dat", periods[0], codes[0], rises[0])),
                                    top=str(trim_record(tmp_path / "high.dat", periods[1], codes[1], rises[1])),
-                                   base=base, steady_from=SETTLED, periods=4)
+                                   base=base, steady_from=SETTLED, periods=2)
 
 
 def trim_figures(tmp_path, code_for_tb, k, **given):
@@ -379,7 +379,7 @@ def test_trim_range_rejects_a_record_at_another_code(tmp_path):
         trim_figures(tmp_path, 23.0, 0.97, codes=(0, 0))
 
 
-@pytest.mark.parametrize("rises", [(4, 5), (5, 4)])
+@pytest.mark.parametrize("rises", [(2, 3), (3, 2), (0, 3)])
 def test_trim_range_rejects_a_record_with_too_few_periods(tmp_path, rises):
     with pytest.raises(post.measure.MeasureError):
         trim_figures(tmp_path, 23.0, 0.97, rises=rises)
