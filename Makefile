@@ -122,13 +122,13 @@ sweep: all
 # The rows judge the crossings by the CI corners' limits, so a missed row
 # (power-down at 85 C, say) does not stop the table. A run that prints no
 # figure does: the table script fails on it.
+# signoff sim empties its output folder, so one run holds every sweep.
 crossings: all
-	-signoff sim benches/crossings.toml trim_sweep --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	-signoff sim benches/crossings.toml trim_sweep \
+	    --corner $(subst $(space),$(comma),$(CROSSINGS) $(filter-out $(CROSSINGS),$(EXTREMES))) \
 	    --at code=0,63 -j $(JOBS) --out $(BUILD)/crossings/sweep > $(BUILD)/crossings-sweep.log 2>&1
 	-signoff sim benches/crossings.toml core pdn --corner $(subst $(space),$(comma),$(CROSSINGS)) \
 	    -j $(JOBS) --out $(BUILD)/crossings/blocks > $(BUILD)/crossings-blocks.log 2>&1
-	-signoff sim benches/crossings.toml trim_sweep --corner $(subst $(space),$(comma),$(filter-out $(CROSSINGS),$(EXTREMES))) \
-	    --at code=0,63 -j $(JOBS) --out $(BUILD)/crossings/sweep > $(BUILD)/crossings-extremes.log 2>&1
 	python3 scripts/crossings_table.py $(CROSSINGS) --extremes $(EXTREMES)
 
 check-condition:

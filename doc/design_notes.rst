@@ -749,8 +749,8 @@ each trial code (about 10 % of a cdr run) and the receiver, which the cdr
 rows need. The settling wait is an architecture budget and was not changed
 here. The cdr figure stays in signoff/pending with its measured CPU.
 
-1.23 Period mismatch set by the bias chain (open)
--------------------------------------------------
+1.23 Period mismatch set by the bias chain
+------------------------------------------
 
 Failure: the trim range covers the corners and mismatch one at a time, not
 together (design review, finding M2). The code extremes over process are fs
@@ -842,7 +842,7 @@ NMOS and PMOS, over the root of the area) and a gm/Id of 26 and 24 per volt
 in weak inversion, a current moves by about 10 %·µm and 5 %·µm over the root
 of the area, so 1 % takes about 100 µm² of NMOS or 27 µm² of PMOS.
 
-Attempts at the fix (not taken into the design yet):
+Attempts at the fix on the schematic and the extracted blocks:
 
 1. MVBN 14 × 28 µm, MMIRN 10.78 × 28 µm, MVBP 10 × 10 µm, MNS 4 × 8 µm and
    MPS 6 × 6 µm, each at its old W/L. The period sigma at tt, code 0, fell
@@ -863,15 +863,96 @@ Attempts at the fix (not taken into the design yet):
    8 × 40 µm in place of 4 × 20 µm: the period sigma at tt, code 0, fell from
    1.81 to 1.55 % over the same ten samples (extracted, trim_sweep).
 
-With a sigma near 2 % at the extremes the range between codes 4 and 59 must span about
-1.72 × 1.06/0.94 = 1.94, so the base would have to fall to about 55, and
-half an LSB at code 0 (0.91 %) with the count, DNL and jitter terms (1.62 %
-in all) then exceeds the 1.5 % of the period error row. The next steps are therefore the
-rest of the chain that every stage shares (MVBN and MMIRN larger again, and
-the bench's own reference mirror, which the last group holds), and a stage
-whose period follows the supply less, which narrows the ratio between the extremes (design review,
-finding N1). The resized devices are not in the design, and the trim range
-stands in signoff/pending.
+Attempts that followed, on the extracted blocks:
+
+4. MVBN 16 × 16 µm and MVBP 16 × 8 µm, each twice its stage mirror, with
+   MMIRN 13.4 × 16 µm, MREF and MCOPY 16 × 40 µm and the PMOS reference
+   diode cut from 70 to 36 units, so the stages keep their current. The
+   period sigma at tt, code 0, was 1.40 % (trim_sweep, ten samples), and the
+   current ratio between the extremes fell to 1.32. A 30-unit diode, which
+   centres that range, gave 1.81 % on another draw of the ten samples,
+   because the redrawn array reorders the extracted devices. An operating
+   point of bias_trim with each gate shifted by one Pelgrom sigma
+   (scripts/bias_mismatch.py) then put 1.8 % of period sigma in the bench's
+   own 4 × 4 µm reference mirror alone, more than in the whole IP.
+5. The bench's reference mirror at 16 × 16 µm (0.3 % of the current for each
+   device): 1.44 % at tt on the same draw. Mismatch on gated_core alone (every
+   bias_trim and bench device at mm_ok = 0) gave 0.68 %.
+6. The squarer's current limits at the diode lengths (MNL 32 × 16 µm and MPL
+   16 × 8 µm, drawn as 8 µm fingers, because a 32 µm finger broke the
+   latch-up rules LU.a and LU.b): the first edge of the core bench went to
+   6.8, 6.7 and 6.9 % at tt, ss and ff. With the squarer at its landed
+   8 × 4 µm devices the first edge was -2.1, 5.6 and 4.0 % (the sign says
+   early or late). MNL four times wider, MPL half or twice as wide and a
+   0.65 µm squarer input gave 5.7 to 9.6 % at ss or ff. The cause was the
+   stage itself: MMIRN at 13.4 µm made the stage's pull-up 1.28 times its
+   pull-down at mid-supply, against 0.81 in the landed stage, so the first
+   half-period after a release no longer matched the squarer's switching
+   point.
+7. MVBP at 32 × 8 µm, which halves the pull-up and makes each falling node
+   trip its successor at the NMOS threshold: the current ratio between the
+   extremes rose to 1.58 and k fell to 0.85 at ff, 1.32 V, 85 °C. Not
+   taken.
+
+Fix: attempt 5 with MMIRN at 10 × 16 µm, which sets the pull-up to 0.80 of
+the pull-down (130.7 and 103.5 nA at mid-supply, tt), the squarer at its
+landed sizes, the cascodes MCASR and MCASC at 4 × 4 µm (their mismatch sets
+0.45 % at 85 °C, where nref sits near 70 mV), and the range re-centred with
+an 80-unit base against a 24-unit reference diode. The period sigma at tt,
+code 0, over ten samples is 0.98 % (trim_sweep, extracted blocks, seeds 1
+to 10). The operating-point shares of the bias chain at tt, with the
+pull-up weight of 0.55 fitted on the landed ring, are given in the following
+table. The stage mirrors' figures are divided by the root of three, since
+each stage draws its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (µm)
+     - Period sigma
+   * - MVBN, the vbn diode
+     - 16 × 16
+     - 0.60 %
+   * - MMIRN, the copy into the vbp diode
+     - 10 × 16
+     - 0.41 %
+   * - MREF and MCOPY, the reference copy
+     - 16 × 40
+     - 0.39 % each
+   * - bench reference mirror
+     - 16 × 16
+     - 0.32 % each
+   * - MVBP, the vbp diode
+     - 16 × 8
+     - 0.25 %
+   * - MNS and MPS, the stage mirrors
+     - 8 × 16 and 8 × 8
+     - 0.23 and 0.20 %
+   * - MPREF and MBASE, the unit array
+     - 24 and 80 units of 1 × 25
+     - 0.21 and 0.12 %
+   * - all of bias_trim and the bench
+     -
+     - 1.12 %
+
+Every starving mirror of a stage keeps its diode's length, since the long
+devices of this PDK have the lower threshold (attempt 1). At tt the diode
+voltages are low (vbn 0.14 V, nref 0.13 V, 0.07 V at ff and 85 °C), so the
+diodes run close to their saturation limit. That is where the cascodes
+matter.
+
+The resized chain narrowed the range more than the sigma did. The current
+for Tb between the lowest and the highest corner fell from 1.66 to 1.38 times.
+At a fixed code the stage pull-down current rises by 27 % from fs at 1.08 V,
+-40 °C to sf at 1.32 V, 85 °C (116.1 and 147.0 nA, operating points of
+bias_trim), against 9 % in the landed chain (137.3 and 149.4 nA), so the
+bias now carries part of the spread that the trim carried. The period at a fixed code now follows VDD^1.17 at tt,
+27 °C (12.82, 14.53 and 16.21 µs at code 0 and 1.08, 1.2 and 1.32 V,
+trim_sweep), against VDD^0.8 in the landed stage, so the stage still
+follows the supply (design review, finding N1) and a supply step after
+calibration moves the ring more than before. Temperature and process now
+offset it.
 
 1.24 Short pulses on din cleared the ring (open)
 ------------------------------------------------
