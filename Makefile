@@ -9,10 +9,10 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD      := build
 
 # ---------------------------------------------------------------- leaf cells
-CELLS      := cs_stage sq_buf edge_xnor bias_trim
+CELLS      := cs_stage sq_buf edge_xnor din_filter bias_trim
 NETLISTS   := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-STIMULI    := $(BUILD)/cases/din_packet64.sp $(BUILD)/cases/din_calibration.sp
+STIMULI    := $(BUILD)/cases/din_packet64.sp $(BUILD)/cases/din_calibration.sp $(BUILD)/cases/din_pulses.sp
 COSIM      := $(BUILD)/verilator/cal_logic_cosim.so
 
 CORE_NETLIST := $(BUILD)/netlist/gated_core.spice
@@ -39,7 +39,7 @@ $(BUILD)/xschem:
 
 # gated_core with every subcircuit below it, the schematic that its layout
 # is compared with
-CORE_PARTS := $(addprefix $(BUILD)/xschem/,cs_stage.spice sq_buf.spice edge_xnor.spice) \
+CORE_PARTS := $(addprefix $(BUILD)/xschem/,cs_stage.spice sq_buf.spice edge_xnor.spice din_filter.spice) \
               $(addprefix spice/,ring_osc.sp delay_block.sp edge_detector.sp gated_core.sp)
 
 $(CORE_NETLIST): $(CORE_PARTS)
@@ -75,6 +75,11 @@ $(BUILD)/cases/din_packet64.sp: tests/cases/packet64.txt barsync/stimulus.py
 $(BUILD)/cases/din_calibration.sp: tests/cases/prbs7_period.txt barsync/stimulus.py
 	@mkdir -p $(@D)
 	python3 -m barsync.stimulus $< $@ --start 20e-6 --count 88 --scale data_on
+
+# short pulses inside runs of equal bits, timed by the bench's bit time and start
+$(BUILD)/cases/din_pulses.sp: barsync/pulses.py barsync/stimulus.py
+	@mkdir -p $(@D)
+	python3 -m barsync.pulses $@
 
 # ---------------------------------------------------------------- simulation
 CONFIG     := signoff/barsync.toml
@@ -158,7 +163,7 @@ CORE_JOBS   ?= 4
 core: all
 	@set -o pipefail; signoff run $(CORE_CONFIG) --only drc,lvs,pex,spec -j $(CORE_JOBS) -v \
 	    --out $(BUILD)/core 2>&1 | tee $(BUILD)/core.log
-	@echo "== first rising clk edge after each gate release, extracted gated_core"
+	@echo "== first-edge and din pulse rows, extracted gated_core"
 	@cat $(BUILD)/core/spec/table.md
 
 $(LAYOUT)/gated_core.gds: layout/gated_core.tcl layout/common.tcl
@@ -225,12 +230,13 @@ pytest:
 	python3 -m pytest -q tests
 
 # Every configuration runs at once, each printed when it ends. cal_data is
-# one run, and the core's runs are short, so one and two cores serve them
-# beside the whole-circuit runs.
+# one run and gets one core. The core's runs are short, but its faults rerun
+# their rows one corner after another after its spec rows, so it gets three
+# cores to end well before the whole-circuit runs.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS    ?= $(shell nproc)
 JOBS_cal_data   := 1
-JOBS_gated_core := 2
+JOBS_gated_core := 3
 run_config       = ( signoff run -j $(or $(JOBS_$(1)),$(SIGNOFF_JOBS)) $(2) > $(BUILD)/signoff-$(1).log 2>&1; \
                      echo $$? > $(BUILD)/signoff-$(1).status )
 

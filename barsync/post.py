@@ -242,6 +242,72 @@ def core(args, vdd):
     }
 
 
+def pulse(args, vdd):
+    """Gate releases and lost bits that short din pulses cause."""
+    columns = waves.read_wrdata(args.data, needed=("time", "clk", "ddin", "din", "q", "gate", "tbit"))
+    time = columns["time"]
+    bit_time = columns["tbit"][0]
+    if not bit_time > 0:
+        raise measure.MeasureError("the record holds no bit time")
+
+    # A pulse is an edge pair closer than a tenth of a bit, every other edge is real.
+    din_edges = sorted((t, rising) for rising in (True, False)
+                       for t in edges(columns, "din", vdd, rising) if t > args.release_at)
+    real, pulses = [], []
+    index = 0
+    while index < len(din_edges):
+        if index + 1 < len(din_edges) and din_edges[index + 1][0] - din_edges[index][0] < bit_time / 10:
+            pulses.append(din_edges[index][0])
+            index += 2
+        else:
+            real.append(din_edges[index])
+            index += 1
+    if len(real) < 2 or not pulses:
+        raise measure.MeasureError(f"{len(real)} real din edges and {len(pulses)} pulses, a run and a pulse needed")
+
+    # Every real edge must clear the ring and release it within half a bit.
+    releases = [t for t in edges(columns, "gate", vdd) if t > args.release_at]
+    falls = [t for t in edges(columns, "gate", vdd, rising=False) if t > args.release_at]
+    own = []
+    missed = 0
+    for edge, _ in real:
+        fall = next((t for t in falls if edge <= t < edge + bit_time / 2), None)
+        release = next((t for t in releases if fall is not None and fall < t < edge + bit_time / 2), None)
+        if release is None:
+            missed += 1
+        else:
+            own.append(release)
+
+    # sent bits between the first and the last real edge
+    bits = []
+    for (edge, rising), (following, _) in zip(real, real[1:]):
+        bits += [int(rising)] * round((following - edge) / bit_time)
+    ddin_edges = {rising: edges(columns, "ddin", vdd, rising) for rising in (True, False)}
+    delays = []
+    for edge, rising in real:
+        later = [t for t in ddin_edges[rising] if t > edge]
+        if not later:
+            raise measure.MeasureError(f"ddin does not follow the din edge at {edge:g} s")
+        delays.append(later[0] - edge)
+    delay = sum(delays) / len(delays)
+
+    rises = edges(columns, "clk", vdd)
+    taken = [t for t in rises if real[0][0] <= t <= time[-1] - SAMPLE_DELAY]
+    samples = [int(waves.value_at(time, columns["q"], t + SAMPLE_DELAY) > vdd / 2) for t in taken]
+    errors = measure.bit_errors(bits, real[0][0], bit_time, delay, taken, samples)
+    first = measure.first_edge_errors_pct(own, falls, rises, bit_time)
+    if errors:
+        print("lost bits: " + " ".join(str(index) for index in errors), file=sys.stderr)
+    return {
+        "pulse_releases": len(releases) - len(own),
+        "bits_lost": len(errors),
+        "edges_missed": missed,
+        "pulses": len(pulses),
+        "bit_time_us": bit_time * 1e6,
+        "first_edge_error_pct": measure.worst(first, "gate release after a din edge"),
+    }
+
+
 def trim_sweep(args, vdd):
     columns = waves.read_wrdata(args.data, needed=("time", "clk"))
     rises = edges(columns, "clk", vdd)
@@ -291,7 +357,7 @@ def flop(args, vdd):
 CAL_VECTORS = ("time", "clk", "done", "gate") + tuple(f"trim{bit}" for bit in range(measure.TRIM_BITS))
 CDR_VECTORS = CAL_VECTORS + ("din", "data", "q", "i_vdda", "i_iref")
 BENCHES = {"cdr": cdr, "cal": cal, "cal_data": cal_data, "drift": drift, "settle": settle, "pdn": pdn, "flop": flop,
-           "core": core, "trim_sweep": trim_sweep}
+           "core": core, "pulse": pulse, "trim_sweep": trim_sweep}
 
 
 def main(argv=None):

@@ -343,9 +343,16 @@ following table.
        bits is filtered by the delay stage but still clears the ring through
        edge_xnor, and the last bit of that run was lost at tt.
      - major
-     - Open. A starved din filter ahead of the edge detector and the delay
-       block was built, drawn and met rows of its own on a pulse deck of the
-       core, but it is not yet in the design, because its runs put CI past
-       45 minutes (design notes, section 1.24).
-     - The pulse runs of design notes, section 1.24. No row in CI yet.
+     - Open. din_filter, a starved stage at half I_osc on an 8.4 by 8.4 µm
+       cap_cmim plate with a long-channel threshold inverter and a
+       sharpening chain, feeds the filtered din to the delay block and to
+       edge_xnor alike, so ddin and the gate carry the same added delay.
+       Its mirrors are sized for the resized bias chain, which is not in the
+       design yet, and on today's bias diodes pulses of 150 to 300 ns still
+       pass at tt and ss (design notes, section 1.24).
+     - Rows pulse_releases, pulse_bits_lost and pulse_edges_missed of
+       signoff/gated_core.toml (din_pulse_core bench at code 63, five pulses
+       of 50 to 300 ns in each of six runs of four bits), and the planted
+       fault filter_bypass; every CI run. The first two rows and the fault
+       stand in signoff/pending.
      - no

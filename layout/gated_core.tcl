@@ -1,5 +1,5 @@
 # ==============================================================================
-# gated_core.tcl   layout of the gated ring, delay and detector
+# gated_core.tcl   layout of the gated ring, filter, delay and detector
 # ==============================================================================
 
 set build [expr {[info exists env(LAYOUT_BUILD)] ? $env(LAYOUT_BUILD) : "build/layout"}]
@@ -72,6 +72,19 @@ set devices(edge_xnor) {
     MP11  pmos  0.15  0.13  gate    gate_b  vdd
     MN11  nmos  0.15  0.13  gate    gate_b  vss
 }
+set devices(din_filter) {
+    MPS  pmos  4     8     psource  vbp     vdd
+    MNS  nmos  4     16    nsource  vbn     vss
+    MPI  pmos  0.6   0.13  node     din     psource
+    MNI  nmos  0.3   0.13  node     din     nsource
+    MPR  pmos  0.3   0.13  node     en      vdd
+    MPT  pmos  0.6   2     first    node    vdd
+    MNT  nmos  0.15  2     first    node    vss
+    MPA  pmos  0.15  0.13  second   first   vdd
+    MNA  nmos  0.15  0.13  second   first   vss
+    MPD  pmos  0.6   0.13  dinf     second  vdd
+    MND  nmos  0.3   0.13  dinf     second  vss
+}
 
 # ---------------------------------------------------------------- channels
 # One metal2 track per entry, counted away from the devices; nets sharing an
@@ -101,6 +114,14 @@ set channels(edge_xnor) {
 }
 set columns(edge_xnor) {din ddin osc_en done gate gate_b din_b ddin_b differ run}
 set ports(edge_xnor)   {din ddin osc_en done gate gate_b}
+
+set channels(din_filter) {
+    bottom  {dinf second first node nsource}
+    middle  {din vbn en vbp node first second}
+    top     {dinf second first node psource}
+}
+set columns(din_filter) {node din en vbp vbn first second dinf}
+set ports(din_filter)   {din dinf en vbp vbn}
 
 # ---------------------------------------------------------------- helpers
 source [file join [file dirname [info script]] common.tcl]
@@ -168,7 +189,7 @@ set reach(nmos_down) 0
 set reach(nmos_up)   0
 set reach(pmos_down) 0
 set reach(pmos_up)   0
-foreach cell {cs_stage sq_buf edge_xnor} {
+foreach cell {cs_stage sq_buf edge_xnor din_filter} {
     foreach {name type w l drain gate source} $devices($cell) {
         set shape [device_shape [device_def scratch $type $w $l]]
         lassign [dict get $shape bbox] x1 y1 x2 y2
@@ -342,21 +363,48 @@ wire metal5 1.0 $strap_x [expr {$rail_height / 2.0}] $strap_x [expr {$cap_y - $c
 lassign [draw_leaf sq_buf]    buffer_width buffer_columns
 lassign [draw_leaf edge_xnor] xnor_width xnor_columns
 
+# ---------------------------------------------------------------- din filter
+# The filter's smaller cap_cmim is joined as in cs_stage: top plate to the
+# node column through a stack, bottom plate to the vss rail by a metal5 strap.
+set filter_cap    8.4
+set filter_reach  [expr {$filter_cap / 2.0 + 0.6}]
+lassign [draw_leaf din_filter [expr {2 * $filter_reach + 2 * $margin}]] filter_width filter_columns
+load din_filter
+set node_x [dict get $filter_columns node]
+set filter_cap_x [snap [expr {min($node_x - $filter_cap / 2.0 + 2.0, $filter_width - $filter_reach - $margin)}]]
+if {$filter_cap_x - $filter_reach < $margin} {
+    error "din_filter: the cap_cmim plate does not fit left of the node column"
+}
+set filter_cap_y [snap [expr {$vdd_top + 3.0 + $filter_reach}]]
+place [kit_cell din_filter cap_cmim w $filter_cap l $filter_cap] $filter_cap_x $filter_cap_y
+identify C1
+
+wire metal3 $wire_width $node_x $track_y(top,0) $node_x $stack_y
+via din_filter metal3 metal6 $node_x $stack_y
+wire metal6 1.64 $node_x $stack_y $node_x $filter_cap_y
+
+set filter_strap_x [expr {$filter_cap_x - $filter_reach + 0.6}]
+via din_filter metal1 metal5 $filter_strap_x [expr {$rail_height / 2.0}]
+wire metal5 1.0 $filter_strap_x [expr {$rail_height / 2.0}] $filter_strap_x \
+    [expr {$filter_cap_y - $filter_reach + 0.6}]
+
 # ---------------------------------------------------------------- gated_core
-# One row: dummy, three ring stages, delay stage, dummy, the two squarers and
-# the XNOR. Pins of the leaves drop on metal3 to metal4 tracks under the row.
+# One row: dummy, three ring stages, delay stage, dummy, the two squarers, the
+# XNOR and the din filter. Pins of the leaves drop on metal3 to metal4 tracks
+# under the row.
 set row {
     dummy_left   cs_stage   {in vss  out dummy_left   set_b vdd     clr vdd     vbp vdd  vbn vss}
     stage1       cs_stage   {in o3   out o1           set_b gate    clr vss     vbp vbp  vbn vbn}
     stage2       cs_stage   {in o1   out o2           set_b vdd     clr gate_b  vbp vbp  vbn vbn}
     stage3       cs_stage   {in o2   out o3           set_b gate    clr vss     vbp vbp  vbn vbn}
-    delay        cs_stage   {in din  out delayed      set_b en      clr vss     vbp vbp  vbn vbn}
+    delay        cs_stage   {in dinf out delayed      set_b en      clr vss     vbp vbp  vbn vbn}
     dummy_right  cs_stage   {in vss  out dummy_right  set_b vdd     clr vdd     vbp vdd  vbn vss}
     square_ring  sq_buf     {in o3   out clk          en gate       vbp vbp     vbn vbn}
     square_delay sq_buf     {in delayed out ddin      en en         vbp vbp     vbn vbn}
-    detect       edge_xnor  {din din  ddin ddin       osc_en osc_en done done   gate gate  gate_b gate_b}
+    detect       edge_xnor  {din dinf ddin ddin       osc_en osc_en done done   gate gate  gate_b gate_b}
+    filter       din_filter {din din  dinf dinf       en en         vbp vbp     vbn vbn}
 }
-set core_nets  {vss vdd vbp vbn o1 o2 o3 gate gate_b din en delayed clk ddin osc_en done}
+set core_nets  {vss vdd vbp vbn o1 o2 o3 gate gate_b din en delayed clk ddin osc_en done dinf}
 set core_ports {din en osc_en done vbp vbn clk ddin vdd vss}
 set core_left  -3.0
 set vss_tie_x  -1.0
@@ -365,9 +413,11 @@ set vdd_tie_x  -2.0
 set widths(cs_stage)   $stage_width
 set widths(sq_buf)     $buffer_width
 set widths(edge_xnor)  $xnor_width
+set widths(din_filter) $filter_width
 set pins(cs_stage)     $stage_columns
 set pins(sq_buf)       $buffer_columns
 set pins(edge_xnor)    $xnor_columns
+set pins(din_filter)   $filter_columns
 
 cellname create gated_core
 load gated_core
@@ -423,7 +473,7 @@ foreach net $core_nets {
 }
 
 # ---------------------------------------------------------------- output
-foreach cell {cs_stage sq_buf edge_xnor gated_core} {
+foreach cell {cs_stage sq_buf edge_xnor din_filter gated_core} {
     load $cell
     select top cell
     gds write $build/$cell.gds

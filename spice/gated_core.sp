@@ -1,14 +1,19 @@
 * ==============================================================================
-* gated_core.sp   ring oscillator, delay block and edge detector
+* gated_core.sp   ring oscillator, din filter, delay block and edge detector
 * ==============================================================================
 
 .subckt gated_core din en osc_en done vbp vbn clk ddin vdd vss
 
+* din filter
+* The filtered din feeds both the delay block and the detector, so a short
+* pulse reaches neither and the filter's delay adds to ddin and the gate alike.
+Xfilter  din  dinf  en  vbp vbn  vdd vss  din_filter
+
 * data delay
-Xdelay   din  en  vbp vbn  ddin  vdd vss  delay_block
+Xdelay   dinf  en  vbp vbn  ddin  vdd vss  delay_block
 
 * edge detector
-Xdetect  din  ddin  osc_en done  gate gate_b  vdd vss  edge_detector
+Xdetect  dinf  ddin  osc_en done  gate gate_b  vdd vss  edge_detector
 
 * ring
 Xring    gate gate_b  vbp vbn  clk  vdd vss  ring_osc

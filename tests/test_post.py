@@ -7,6 +7,7 @@ import bisect
 import pytest
 
 from barsync import post
+from barsync import pulses as pulses_module
 
 VDD = 1.2
 TB = 10e-6
@@ -312,3 +313,119 @@ def test_run_cost_counts_both_records_of_cal_data(tmp_path):
 def test_run_cost_rejects_a_missing_cpu_time(tmp_path, cpu):
     with pytest.raises(post.measure.MeasureError):
         post.run_cost(cost_args(tmp_path, cpu=cpu))
+
+
+# ---------------------------------------------------------------- din pulses
+class Constant:
+    """A level that never changes, for the bit time column."""
+
+    times = [0.0]
+
+    def __init__(self, value):
+        self.value = value
+
+    def at(self, time):
+        return self.value
+
+
+def pulse_record(path, releasing=(), missed=(), pulses=True, bit_time=7e-6):
+    """The din of barsync/pulses.py from 115 us, with a ring that obeys the detector.
+
+    ddin follows each real din edge by 2.5 us, and the edge holds the gate low
+    from 0.4 us after it until ddin moves. A pulse in releasing, given as
+    (run, place index) and later than the hold, clears the ring for its own
+    width, and the run of a real edge in missed leaves the ring running.
+    """
+    start, delay, hold, edge = 115e-6, 2.5e-6, 0.4e-6, 20e-9
+    din, ddin = Signal(0), Signal(0)
+    holds = []
+    level = 0
+    for run, places in enumerate(pulses_module.runs() + [[]]):
+        at = start + run * pulses_module.RUN_BITS * bit_time
+        level = 1 - level
+        din.set(at, level)
+        ddin.set(at + delay, level)
+        if run not in missed:
+            holds.append((at + hold, at + delay))
+        for index, (width, place) in enumerate(places if pulses else []):
+            pulse = at + place * bit_time
+            din.set(pulse, 1 - level)
+            din.set(pulse + edge + width, level)
+            if (run, index) in releasing:
+                holds.append((pulse, pulse + edge + width))
+    holds.sort()
+
+    gate = Signal(0, [(110e-6, 1)])
+    for low, high in holds:
+        gate.set(low, 0)
+        gate.set(high, 1)
+    stop = start + (pulses_module.RUNS * pulses_module.RUN_BITS + 1) * bit_time
+    clk, q = Signal(0), Signal(0)
+    releases = [110e-6] + [high for _, high in holds]
+    for release in releases:
+        end = next((low for low, _ in holds if low > release), stop)
+        rise = release + bit_time / 2
+        while rise < end:
+            clk.set(rise, 1)
+            clk.set(min(rise + bit_time / 2, end), 0)
+            q.set(rise + 1e-9, int(ddin.at(rise) > VDD / 2))
+            rise += bit_time
+    times = {0.0, stop} | {k * 1e-6 for k in range(int(stop * 1e6))}
+    return write_signals(path, times, clk=clk, ddin=ddin, din=din, q=q, gate=gate, tbit=Constant(bit_time))
+
+
+def pulse_figures(path):
+    args = post.argparse.Namespace(data=str(path), release_at=112e-6)
+    return post.BENCHES["pulse"](args, VDD)
+
+
+def test_pulse_clean_record(tmp_path):
+    result = pulse_figures(pulse_record(tmp_path / "pulse.dat"))
+    assert result["pulse_releases"] == 0
+    assert result["bits_lost"] == 0
+    assert result["edges_missed"] == 0
+    assert result["pulses"] == pulses_module.RUNS * len(pulses_module.PLACES)
+    assert result["bit_time_us"] == pytest.approx(7.0)
+    assert result["first_edge_error_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_pulse_release_with_bits_kept(tmp_path):
+    # early in the second bit: the ring restarts and still samples each later bit once
+    result = pulse_figures(pulse_record(tmp_path / "pulse.dat", releasing=((1, 1),)))
+    assert result["pulse_releases"] == 1
+    assert result["bits_lost"] == 0
+
+
+def test_pulse_release_loses_the_last_bit(tmp_path):
+    # late in the last bit: the cleared ring's next edge would come after the run's end
+    result = pulse_figures(pulse_record(tmp_path / "pulse.dat", releasing=((2, 4),)))
+    assert result["pulse_releases"] == 1
+    assert result["bits_lost"] == 1
+
+
+def test_pulse_releases_add_up_over_the_runs(tmp_path):
+    # every pulse after the hold: the middle one takes a second sample of its bit
+    # and the late one in the last bit leaves that bit without one
+    later = {(run, index) for run in range(pulses_module.RUNS) for index in range(1, len(pulses_module.PLACES))}
+    result = pulse_figures(pulse_record(tmp_path / "pulse.dat", releasing=later))
+    assert result["pulse_releases"] == len(later)
+    assert result["bits_lost"] == 2 * pulses_module.RUNS
+
+
+def test_pulse_counts_a_missed_edge(tmp_path):
+    result = pulse_figures(pulse_record(tmp_path / "pulse.dat", missed=(2,)))
+    assert result["edges_missed"] == 1
+    assert result["pulse_releases"] == 0
+
+
+def test_pulse_rejects_a_record_without_pulses(tmp_path):
+    with pytest.raises(post.measure.MeasureError):
+        pulse_figures(pulse_record(tmp_path / "pulse.dat", pulses=False))
+
+
+def test_pulse_rejects_a_record_without_bit_time(tmp_path):
+    path = pulse_record(tmp_path / "pulse.dat")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    with pytest.raises(post.waves.WaveError):
+        pulse_figures(path)
