@@ -1569,8 +1569,9 @@ The trim_sweep bench (bias_trim at fixed trim levels, the gated core released
 at 110 µs, the mean period from 250 to 400 µs) reads the period at one code.
 make sweep runs it at five codes at tt, ss, ff and the crossing tt, 1.08 V,
 bcs, -40 °C, which has the same C·VDD as ss. The periods of the current
-design (base of 78 units, extracted gated_core and bias_trim, make sweep on
-the working tree after commit e6c0c76) are given in µs in the following
+design (base of 80 units against a 24-unit reference diode, extracted
+gated_core and bias_trim, make sweep on the working tree of the bias chain's
+resizing, before the din filter was merged) are given in µs in the following
 table.
 
 .. list-table::
@@ -1585,73 +1586,62 @@ table.
      - k
      - code for 9.94 µs
    * - tt, 1.2 V, 27 °C
-     - 12.798
-     - 10.668
-     - 9.153
-     - 8.019
-     - 7.186
-     - 0.97
-     - 23.1
+     - 14.531
+     - 11.963
+     - 10.144
+     - 8.789
+     - 7.801
+     - 1.07
+     - 34.1
    * - ss, 1.08 V, -40 °C, res and cap bcs
-     - 10.799
-     - 9.024
-     - 7.763
-     - 6.820
-     - 6.129
-     - 0.95
-     - 7.0
+     - 12.113
+     - 9.980
+     - 8.472
+     - 7.352
+     - 6.537
+     - 1.06
+     - 16.4
    * - ff, 1.32 V, 85 °C, res and cap wcs
-     - 17.464
-     - 14.370
-     - 12.215
-     - 10.629
-     - 9.479
-     - 1.03
-     - 56.6
+     - 16.122
+     - 13.472
+     - 11.546
+     - 10.085
+     - 9.004
+     - 1.01
+     - 49.8
    * - tt, 1.08 V, -40 °C, res and cap bcs (crossing)
-     - 10.547
-     - 8.774
-     - 7.515
-     - 6.575
-     - 5.886
-     - 0.98
-     - 4.8
+     - 12.324
+     - 10.107
+     - 8.542
+     - 7.382
+     - 6.538
+     - 1.09
+     - 17.5
 
-From code 16 to 63 the period follows I^-k, with I proportional to 78 +
-code, and k between 0.95 and 1.03 at every condition. The code for the
+From code 16 to 63 the period follows I^-k, with I proportional to 80 +
+code, and k between 1.01 and 1.09 at every condition. The code for the
 period of 9.94 µs that the threshold of 318 counts asks for is interpolated
 in log I. The first landing inferred k of about 1.3 at ss and 0.6 at ff
 because it compared the codes found at the corner temperatures with code-32
-periods from the drift bench's 27 °C record. At its own temperature ff is the
-slowest CI corner: its ring is about 10 % slower at 85 °C than at 27 °C.
-
-The span between the shortest and the longest condition is fixed by the unit
-(51.8 codes from the crossing to ff), and the base only moves it. The first
-sweep (base of 70, schematic with estimated wire loads, by hand) put the codes
-near 19, 30 and 59 to 60 at ss, tt and ff. A base of 78 units at the same unit
-centres ss and ff, with about 7 codes to spare at each end before mismatch.
-The crossing keeps 4.8 codes, within the 4 that trim_margin asks but not the 6
-of the plan. The extracted core and the device change of section 1.15 widened
-the span from 1.45 to 1.58 times the current between ss and ff: the ss ring
-became 4 % faster and the ff ring 5 % slower than on the first schematic.
-The cdr bench in CI found codes 6, 22 and 56 at ss, tt and ff (section 2).
+periods from the drift bench's 27 °C record.
 
 The code that calibration keeps is the largest one whose count exceeds 318,
 so the trimmed period lies between the decision point, 0.31 to 0.63 % below
-Tb (one count of quantisation), and one LSB above it. The LSB at code c is
-k / (78 + c): 1.12 % at ss near code 7 and 1.19 % at the crossing near code 5.
-The worst error is then the LSB less 0.31 %, plus the architecture's terms for
-DNL and for jitter and settling (0.30 and 0.10 %), 1.28 % at most against the
-1.5 % limit. No smaller unit and no other threshold are needed. A unit about
-10 % larger would keep 6 codes at the crossing as well, at an LSB of 1.31 %.
+Tb (one count of quantisation), and one LSB above it. The LSB is largest at
+code 0, where it is (81/80)^k - 1, or 1.37 % with the largest k measured at
+the low extremes (1.093 at ff, 1.08 V, -40 °C, bcs, make crossings). The
+threshold of 318 sits 0.63 % below 320 counts, within one count of half that
+LSB, so it stays. The worst error at code 0 is then the LSB less 0.31 %, plus
+the architecture's terms for DNL and for jitter and settling (0.30 and
+0.10 %), 1.46 % against the 1.5 % limit. The lowest code for Tb over ten
+mismatch samples at the lowest corner is 14.1 (trim_range), where the LSB is
+1.16 % and the worst error 1.25 %.
 
-make crossings ran the trim_sweep, core and pdn benches once at the nine
-crossings of the architecture's verification plan (doc/crossings.rst). The
-code for 9.94 µs lies between 4.8 (tt, 1.08 V, bcs, -40 °C) and 45.9 (tt,
-1.32 V, wcs, 85 °C), the first edge at code 32 between 0.13 and 3.87 %, and
-the power-down current between 0.04 nA and 48.0 nA (ff at 85 °C with bcs
-passives, against the stretch limit of 50 nA at ff). No block stopped working
-there, so no new row was added.
+The base and the unit were set from the code extremes over process (make
+crossings, doc/crossings.rst). With the 24-unit diode the codes for 9.94 µs
+at the lowest and highest corner lie near 15 and 51, 11 and 8 codes inside
+the ends, which leaves room for three sigma of mismatch at each end. The
+trim_range configuration holds this in CI.
 
 4 Settings against a reference run
 ==================================
