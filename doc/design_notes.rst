@@ -1112,6 +1112,52 @@ signoff/pending too. The same run with that row listed ended with SIGNOFF
 OPEN in 20 min 53 s (spec rows 741 s, faults 511 s). No .ci/run was made
 with the core configuration on three jobs.
 
+On the resized bias chain (section 1.23) the filter's rows were run again
+(signoff sim of the pulse bench at tt, ss and ff, extracted core and bias,
+before the CI run). The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Filter MNS
+     - Corner
+     - Releases
+     - Bits lost
+     - Edges missed
+   * - 4 × 16 µm (the design)
+     - tt
+     - 0
+     - 0
+     - 0
+   * - 4 × 16 µm (the design)
+     - ss
+     - 2
+     - 0
+     - 0
+   * - 4 × 16 µm (the design)
+     - ff
+     - 0
+     - 0
+     - 0
+   * - 2 × 16 µm
+     - tt
+     - 4
+     - 2
+     - 4
+   * - 2 × 16 µm
+     - ss
+     - 4
+     - 3
+     - 4
+
+At ss the two releases follow positive pulses of 150 and 300 ns in runs of
+zeros, which reach dinf as glitches of 90 and 270 ns about 2.5 µs later. A
+weaker pull-down made it worse, so the pull-down is not what lets the pulse
+through, and the cause was not found in this work. The design keeps
+4 × 16 µm. pulse_releases and the planted filter_bypass stand in
+signoff/pending. No bit is lost to a pulse at any corner, where the design review found
+one lost at tt without the filter.
+
 2 Calibration codes and CPU time
 ================================
 

@@ -312,17 +312,15 @@ following table.
        to 7 codes, and at ff one sample needs code 70 and ends at code 63
        with a period error of 5.0 %.
      - major
-     - Open. The code extremes are fs at 1.08 V, -40 °C, bcs (2.46) and ff
-       at 1.32 V, 85 °C, wcs (55.88), and MVBN and MMIRN give 83 % of the
-       period variance at code 0. Two resizings of the bias chain and the
-       starving mirrors brought the sigma to 1.3 to 2.2 %, not yet enough
-       for a base that keeps the period error budget (design notes,
-       section 1.23).
+     - The shared mirrors were enlarged at one length per mirror (MVBN
+       16 × 16, MMIRN 10 × 16, MVBP 16 × 8, MREF and MCOPY 16 × 40 µm,
+       the stage mirrors 8 × 16 and 8 × 8 µm), the bench's reference
+       mirror to 16 × 16 µm, and the range re-centred with an 80-unit base
+       against a 24-unit reference diode. The period sigma at tt, code 0,
+       fell from 4.24 to 0.98 % (design notes, section 1.23).
      - Rows trim_range_low and trim_range_high of signoff/trim_range.toml
-       (trim_range bench, ten samples at fs, 1.08 V, -40 °C, bcs and at ff,
-       1.32 V, 85 °C, wcs). Both are missed, at -17.3 and 74.9 codes, and
-       stand in signoff/pending. The group runs are in design notes,
-       section 1.23.
+       (trim_range bench, ten samples at fs, 1.08 V, -40 °C, bcs and at sf,
+       1.32 V, 85 °C, wcs, every CI run), and the period error rows.
      - yes
    * - M3
      - make core drew the two blocks and extracted bias_trim, and stopped
@@ -346,16 +344,43 @@ following table.
        bits is filtered by the delay stage but still clears the ring through
        edge_xnor, and the last bit of that run was lost at tt.
      - major
-     - Open. din_filter, a starved stage at half I_osc on an 8.4 by 8.4 µm
-       cap_cmim plate with a long-channel threshold inverter and a
-       sharpening chain, feeds the filtered din to the delay block and to
-       edge_xnor alike, so ddin and the gate carry the same added delay.
-       Its mirrors are sized for the resized bias chain, which is not in the
-       design yet, and on today's bias diodes pulses of 150 to 300 ns still
-       pass at tt and ss (design notes, section 1.24).
+     - din_filter, a starved stage at half the ring stage's current on an
+       8.4 by 8.4 µm cap_cmim plate with a long-channel threshold inverter
+       and a sharpening chain, feeds the filtered din to the delay block
+       and to edge_xnor alike, so ddin and the gate carry the same added
+       delay. No bit is lost at any corner, but positive pulses of 150 and
+       300 ns still release the gate twice at ss (design notes, section
+       1.24).
      - Rows pulse_releases, pulse_bits_lost and pulse_edges_missed of
        signoff/gated_core.toml (din_pulse_core bench at code 63, five pulses
        of 50 to 300 ns in each of six runs of four bits), and the planted
-       fault filter_bypass; every CI run. The first two rows and the fault
+       fault filter_bypass; every CI run. pulse_releases and the fault
        stand in signoff/pending.
-     - no
+     - yes
+   * - N1
+     - With the landed range and a mismatch sigma of 2 % the range needs a
+       base of at most 62, where the worst-case error at code 0 exceeds
+       1.5 %.
+     - major
+     - The sigma fell to 0.98 % and the current ratio between the code
+       extremes to 1.38, so the base rose to 80. The worst-case error at
+       code 0 is 1.46 % with k of 1.09. The stage still follows the supply
+       (VDD^1.17 at tt). A stage that follows the supply less was not
+       needed and was not built. Halving the pull-up, so that each falling
+       node trips its successor at the NMOS threshold, widened the ratio to
+       1.58 (design notes, sections 1.23 and 3).
+     - signoff/trim_range.toml, period_error and period_error_mismatch
+       in every CI run, and the budget at code 0 in the design notes,
+       section 3.
+     - yes
+   * - N6
+     - The mismatch row ran at ss, but the code was lowest at the crossing
+       tt, 1.08 V, bcs, -40 °C.
+     - major
+     - make crossings now runs every process at 1.08 V, -40 °C, bcs and at
+       1.32 V, 85 °C, wcs and marks where the code is lowest and highest
+       (doc/crossings.rst). Those are fs and sf, and the trim_range
+       configuration runs there.
+     - signoff/trim_range.toml in every CI run, and make crossings by
+       hand.
+     - yes

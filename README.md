@@ -5,14 +5,14 @@ Barsync is a gated-oscillator clock and data recovery (CDR) IP for the clockless
 ## 1 Block diagram
 
 ```
-                 iref (100 nA)                            clk_ref (4 MHz)
-                      |                                          |
-   enable --+--> [ bias_trim ] <-------- trim[5:0] -------- [ cal_logic ] --> done
-            |        | vbp, vbn                           osc_en |   ^ osc_clk
-            |        v                                           v   |
-   din -----+--> [ delay_block ] --ddin--+----------------------------------> data
-            |                            v                           |
-            +------------------> [ edge_detector ] --gate--> [ ring_osc ] --> clk
+                     iref (100 nA)                                       clk_ref (4 MHz)
+                          |                                                    |
+      enable -----> [ bias_trim ] <-------------- trim[5:0] -------------- [ cal_logic ] --> done
+                          | vbp, vbn                                    osc_en |   ^ osc_clk
+                          v                                                    v   |
+      din --> [ din_filter ] --+--> [ delay_block ] --ddin--+----------------------------> data
+                               |                            v                      |
+                               +--------------> [ edge_detector ] --gate--> [ ring_osc ] --> clk
 ```
 
 The top-level ports of the barsync subcircuit are listed in the following table.
