@@ -749,8 +749,8 @@ each trial code (about 10 % of a cdr run) and the receiver, which the cdr
 rows need. The settling wait is an architecture budget and was not changed
 here. The cdr figure stays in signoff/pending with its measured CPU.
 
-1.23 Period mismatch set by the bias chain
-------------------------------------------
+1.23 Period mismatch set by the bias chain (open)
+-------------------------------------------------
 
 Failure: the trim range covers the corners and mismatch one at a time, not
 together (design review, finding M2). The code extremes over process are fs
@@ -953,6 +953,57 @@ trim_sweep), against VDD^0.8 in the landed stage, so the stage still
 follows the supply (design review, finding N1) and a supply step after
 calibration moves the ring more than before. Temperature and process now
 offset it.
+
+The trim range is still open. The stage current at a fixed code now rises
+with temperature, so the ring is slowest cold and fastest hot, the reverse of
+the landed design. The corners where the code is lowest and highest moved
+from the architecture's pair (1.08 V, -40 °C, bcs and 1.32 V, 85 °C, wcs) to
+the crossed pair. The codes for Tb without mismatch (trim_sweep at codes 0
+and 63 of every process, by hand) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - 1.08 V, 85 °C, bcs
+     - 1.32 V, -40 °C, wcs
+   * - tt
+     - 7.10
+     - 61.69
+   * - ss
+     - 4.79
+     - 57.86
+   * - ff
+     - 8.10
+     - 65.47
+   * - sf
+     - 9.61
+     - 63.37
+   * - fs
+     - 3.87
+     - 59.64
+
+Between fs at 1.08 V, 85 °C and ff at 1.32 V, -40 °C the current for Tb
+spans 1.73 times, as wide as the landed design's 1.66 between its own
+extremes, so the resizing narrowed the mismatch but not the spread over
+corners. With a base of 80 and the 24-unit diode, fs sits 0.1 code inside
+the 4-code margin and ff needs code 65.5, past the end of the range, where
+such a part trims to code 63 about 1.9 % slow. Centring both ends needs a
+smaller unit and base (a 22-unit diode with a base of 74 puts them at 2.9 and
+59.4), which still misses the margin and gives 1.56 % at code 0. The lever
+left is the one of design review N1: a bias whose current does not rise with
+temperature, together with a stage that follows the supply less. The
+trim_range configuration holds both pairs of corners, and the crossed pair
+stands in signoff/pending.
+
+The hot power-down current also rose. At ff, 1.32 V, 85 °C it is 60.3 nA
+against 48.0 nA before (pdn bench), over the stretch limit of 50 nA. Of the
+core's 52.9 nA, 22 nA flows in the off MNS of the first ring stage (an
+operating point of the extracted core with enable low), which holds the full
+supply because the stage's set device pulls its output high while its input
+is high. The 8 × 16 µm device leaks more than the 2 × 4 µm one at the same
+W/L, as long devices of this PDK have the lower threshold. The row is a
+stretch row and gates nothing, and it stands in signoff/pending.
 
 1.24 Short pulses on din cleared the ring (open)
 ------------------------------------------------
@@ -1679,15 +1730,15 @@ the low extremes (1.093 at ff, 1.08 V, -40 °C, bcs, make crossings). The
 threshold of 318 sits 0.63 % below 320 counts, within one count of half that
 LSB, so it stays. The worst error at code 0 is then the LSB less 0.31 %, plus
 the architecture's terms for DNL and for jitter and settling (0.30 and
-0.10 %), 1.46 % against the 1.5 % limit. The lowest code for Tb over ten
-mismatch samples at the lowest corner is 14.1 (trim_range), where the LSB is
-1.16 % and the worst error 1.25 %.
+0.10 %), 1.46 % against the 1.5 % limit.
 
 The base and the unit were set from the code extremes over process (make
 crossings, doc/crossings.rst). With the 24-unit diode the codes for 9.94 µs
 at the lowest and highest corner lie near 15 and 51, 11 and 8 codes inside
 the ends, which leaves room for three sigma of mismatch at each end. The
-trim_range configuration holds this in CI.
+trim_range configuration holds this in CI. The crossed corners of section
+1.23, 1.08 V, 85 °C, bcs and 1.32 V, -40 °C, wcs, need codes of 3.9 (fs) and
+65.5 (ff), and stand open.
 
 4 Settings against a reference run
 ==================================

@@ -317,10 +317,15 @@ following table.
        the stage mirrors 8 × 16 and 8 × 8 µm), the bench's reference
        mirror to 16 × 16 µm, and the range re-centred with an 80-unit base
        against a 24-unit reference diode. The period sigma at tt, code 0,
-       fell from 4.24 to 0.98 % (design notes, section 1.23).
+       fell from 4.24 to 0.98 % (design notes, section 1.23). Open: the
+       resized chain's current rises with temperature, so the code
+       extremes moved to 1.08 V, 85 °C, bcs (fs, 3.9) and 1.32 V, -40 °C,
+       wcs (ff, 65.5), outside the margin before mismatch.
      - Rows trim_range_low and trim_range_high of signoff/trim_range.toml
        (trim_range bench, ten samples at fs, 1.08 V, -40 °C, bcs and at sf,
-       1.32 V, 85 °C, wcs, every CI run), and the period error rows.
+       1.32 V, 85 °C, wcs, every CI run), rows trim_range_low_hot and
+       trim_range_high_cold at the crossed corners (in signoff/pending),
+       and the period error rows.
      - yes
    * - M3
      - make core drew the two blocks and extracted bias_trim, and stopped
@@ -362,9 +367,10 @@ following table.
        base of at most 62, where the worst-case error at code 0 exceeds
        1.5 %.
      - major
-     - The sigma fell to 0.98 % and the current ratio between the code
-       extremes to 1.38, so the base rose to 80. The worst-case error at
-       code 0 is 1.46 % with k of 1.09. The stage still follows the supply
+     - Open. The sigma fell to 0.98 % and the current ratio between the
+       architecture's code extremes to 1.38, so the base rose to 80, with a
+       worst-case error at code 0 of 1.46 % at k of 1.09. Over the crossed
+       corners the ratio is 1.73, which the range does not cover. The stage still follows the supply
        (VDD^1.17 at tt). A stage that follows the supply less was not
        needed and was not built. Halving the pull-up, so that each falling
        node trips its successor at the NMOS threshold, widened the ratio to
@@ -380,7 +386,9 @@ following table.
      - make crossings now runs every process at 1.08 V, -40 °C, bcs and at
        1.32 V, 85 °C, wcs and marks where the code is lowest and highest
        (doc/crossings.rst). Those are fs and sf, and the trim_range
-       configuration runs there.
+       configuration runs there, and also at the crossed corners 1.08 V,
+       85 °C, bcs (fs) and 1.32 V, -40 °C, wcs (ff), where the resized
+       chain put the true extremes (design notes, section 1.23).
      - signoff/trim_range.toml in every CI run, and make crossings by
        hand.
      - yes
