@@ -34,8 +34,13 @@ set devices(cs_stage) {
     MNR  nmos  0.15  0.13  out      clr     vss
 }
 set devices(sq_buf) {
-    MPL  pmos  8     4     psource  vbp     vdd
-    MNL  nmos  8     4     nsource  vbn     vss
+    MPL0 pmos  8     4     psource  vbp     vdd
+    MPL1 pmos  8     4     psource  vbp     vdd
+    MNL0 nmos  8     4     nsource  vbn     vss
+    MNL1 nmos  8     4     nsource  vbn     vss
+    MNL2 nmos  8     4     nsource  vbn     vss
+    MNL3 nmos  8     4     nsource  vbn     vss
+    MNL4 nmos  8     4     nsource  vbn     vss
     MPI  pmos  0.15  0.13  first    in      psource
     MNI  nmos  0.15  0.39  first    in      nsource
     MPH  pmos  0.15  0.13  psource  en      vdd
