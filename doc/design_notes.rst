@@ -996,6 +996,23 @@ temperature, together with a stage that follows the supply less. The
 trim_range configuration holds both pairs of corners, and the crossed pair
 stands in signoff/pending.
 
+The squarer's current limits had to follow as well. With the landed
+8 × 4 µm MNL and MPL, the short devices on the long diodes carried about
+2 × I_osc each, against 7 and 2 × I_osc before, and the CI run of dfe50a3
+measured clk edges of 5.95 ns and ddin edges of 6.42 ns at ss (rows clk_edge
+and ddin_edge, limit 5 ns; 5.59 and 6.00 ns at tt). The slow edge was clk
+falling, which follows the squarer's first node falling through MNL. MNL is
+now five 8 × 4 µm fingers (1.47 µA at tt, 0.74 µA at ss, operating points)
+and MPL two (0.41 and 0.34 µA). On the core bench the slowest clk edge fell
+from 5.62 to 2.90 ns at tt and from 5.19 to 4.63 ns at ss, where the slowest
+is the first rising edge after one release and the others take 3.41 ns, and
+the first edge stayed at 0.77, 0.54 and 1.27 % at tt, ss and ff. MNL alone at
+five fingers gave 3.91 ns at ss. The planted fault that narrows the vbp copy
+was moved from half to 0.6 of the width: at half width the ss ring ran too
+slowly for the core post to measure its period, and at 0.7 the first edge
+stayed within 5 % (2.3, 4.4 and 0.5 %), while at 0.6 it reads 100, 100 and
+11.2 % at tt, ss and ff (core bench, with the squarer's earlier 8 × 4 µm limits; the CI run checks it on the wider ones).
+
 The hot power-down current also rose. At ff, 1.32 V, 85 °C it is 60.3 nA
 against 48.0 nA before (pdn bench), over the stretch limit of 50 nA. Of the
 core's 52.9 nA, 22 nA flows in the off MNS of the first ring stage (an
@@ -1658,6 +1675,50 @@ twenty runs (0.335 to 0.423 minutes each) and 3 min 59 s on two cores, and
 gave the figures of section 1.23. Of the time points of a short run, 57 to
 69 % now fall before 126 µs, in the bias start and the settling that both
 codes simulate.
+
+2.5 CI run on commit 82c44b1
+----------------------------
+
+.ci/run on a fresh clone of 82c44b1 (empty HOME, ../shared beside it) ran
+with stray probe runs of this work on the same cores for its first 37
+minutes, so its wall time and CPU figures are not those of a quiet machine.
+cdr found codes 34, 16 and 50 at tt, ss and ff, with period errors of
+0.016, 0.371 and 0.207 %, first edges of 0.76, 0.74 and 0.99 %, clk edges of
+2.88, 4.06 and 3.14 ns, ddin edges of 3.52, 4.46 and 3.64 ns and no bit
+error. The ten cal samples found codes 32 to 37 with period errors of 0.022 to
+0.546 %. The trim_range codes for Tb over ten samples are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean
+     - Sigma
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+   * - fs, 1.08 V, -40 °C, bcs
+     - 16.12
+     - 1.20
+     - 12.53
+     - 19.71
+   * - sf, 1.32 V, 85 °C, wcs
+     - 52.40
+     - 1.20
+     - 48.79
+     - 56.01
+   * - fs, 1.08 V, 85 °C, bcs
+     - 4.63
+     - 0.84
+     - 2.11
+     - 7.16
+   * - ff, 1.32 V, -40 °C, wcs
+     - 66.71
+     - 1.82
+     - 61.24
+     - 72.18
+
+The first two rows are met and the crossed two are missed (section 1.23).
 
 3 Period against the trim code
 ==============================
