@@ -5,12 +5,16 @@
 * ---------------------------------------------------------------- reference
 * The 100 nA is mirrored by kit PMOS on the bench supply, so the pin sees a
 * real output impedance and stops at that rail when the IP opens its path.
-* The pair is 16 x 16 um so that its own mismatch, about 0.3 % of the current
-* each, does not stand in for a reference tolerance that nothing specifies.
+* Each side is 16 x 16 um, drawn as two 8 um fingers of 8 um length in
+* series so that it stays inside the model's range, and its own mismatch,
+* about 0.3 % of the current each, does not stand in for a reference
+* tolerance that nothing specifies.
 .subckt ref_source out vsupply vss
-iset   diode vss 100n
-xdiode diode diode vsupply vsupply sg13_lv_pmos w=16u l=16u ng=1 m=1
-xout   out   diode vsupply vsupply sg13_lv_pmos w=16u l=16u ng=1 m=1
+iset    diode vss 100n
+xdiode1 diode diode dmid    vsupply sg13_lv_pmos w=16u l=8u ng=2 m=1
+xdiode2 dmid  diode vsupply vsupply sg13_lv_pmos w=16u l=8u ng=2 m=1
+xout1   out   diode omid    vsupply sg13_lv_pmos w=16u l=8u ng=2 m=1
+xout2   omid  diode vsupply vsupply sg13_lv_pmos w=16u l=8u ng=2 m=1
 .ends ref_source
 
 * ---------------------------------------------------------------- receiver

@@ -32,11 +32,36 @@ C {devices/lab_pin.sym} 20 -130 0 1 {name=l9 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l10 sig_type=std_logic lab=din}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l11 sig_type=std_logic lab=nsource}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNS l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l13 sig_type=std_logic lab=nsource}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNS1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=ls101 lab=nsource}
+C {devices/lab_pin.sym} -20 0 0 0 {name=ls102 lab=vbn}
+C {devices/lab_pin.sym} 20 30 0 1 {name=ls103 lab=mns_1}
+C {devices/lab_pin.sym} 20 0 0 1 {name=ls104 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=MNS2 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 50 0 1 {name=ls105 lab=mns_1}
+C {devices/lab_pin.sym} -20 80 0 0 {name=ls106 lab=vbn}
+C {devices/lab_pin.sym} 20 110 0 1 {name=ls107 lab=mns_2}
+C {devices/lab_pin.sym} 20 80 0 1 {name=ls108 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MNS3 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 130 0 1 {name=ls109 lab=mns_2}
+C {devices/lab_pin.sym} -20 160 0 0 {name=ls110 lab=vbn}
+C {devices/lab_pin.sym} 20 190 0 1 {name=ls111 lab=mns_3}
+C {devices/lab_pin.sym} 20 160 0 1 {name=ls112 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MNS4 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 210 0 1 {name=ls113 lab=mns_3}
+C {devices/lab_pin.sym} -20 240 0 0 {name=ls114 lab=vbn}
+C {devices/lab_pin.sym} 20 270 0 1 {name=ls115 lab=mns_4}
+C {devices/lab_pin.sym} 20 240 0 1 {name=ls116 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MNS5 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 290 0 1 {name=ls117 lab=mns_4}
+C {devices/lab_pin.sym} -20 320 0 0 {name=ls118 lab=vbn}
+C {devices/lab_pin.sym} 20 350 0 1 {name=ls119 lab=mns_5}
+C {devices/lab_pin.sym} 20 320 0 1 {name=ls120 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNS6 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 1 {name=ls121 lab=mns_5}
+C {devices/lab_pin.sym} -20 400 0 0 {name=ls122 lab=vbn}
+C {devices/lab_pin.sym} 20 430 0 1 {name=ls123 lab=vss}
+C {devices/lab_pin.sym} 20 400 0 1 {name=ls124 lab=vss}
 T {half the W/L of the ring stage's MNS, for half the plate area} 60 -15 0 0 0.2 0.2 {}
 T {power-down hold} 400 -450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -320 0 0 {name=MPR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

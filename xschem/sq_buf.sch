@@ -15,12 +15,12 @@ C {devices/ipin.sym} -400 -260 0 0 {name=p5 lab=vbn}
 C {devices/iopin.sym} -400 -230 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -200 0 0 {name=p7 lab=vss}
 T {limited inverter} -120 -450 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=MPL l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=MPL l=8u w=27u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l1 sig_type=std_logic lab=psource}
 C {devices/lab_pin.sym} -20 -320 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -320 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {about 4 x I_osc, weaker than MNL, which leaves the switch point to the NMOS stack; 4u on the 8u-long diode, so sized by its current, not its W/L} 60 -335 0 0 0.2 0.2 {}
+T {about 3.4 x I_osc, weaker than MNL, which leaves the switch point to the NMOS stack; three 9 um fingers at the vbp diode's length} 60 -335 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -220 0 0 {name=MPI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=l5 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} -20 -220 0 0 {name=l6 sig_type=std_logic lab=in}
@@ -36,12 +36,12 @@ T {three times minimum length puts the switch point near 0.5 V,} 60 -15 0 0 0.2 
 T {where the first clk edge after release lands at Tck/2} 60 5 0 0 0.2 0.2 {}
 T {One long device replaces a stack of three, whose inner nodes floated} 60 45 0 0 0.2 0.2 {}
 T {while the input was low and stopped transient runs.} 60 65 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNL l=4u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNL l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l13 sig_type=std_logic lab=nsource}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {7 to 15 x I_osc, stronger than MPL to keep out off mid-rail while both inputs conduct; 8u fingers for the latch-up tie distance} 60 185 0 0 0.2 0.2 {}
+T {about 12 x I_osc, stronger than MPL to keep out off mid-rail while both inputs conduct; one finger at the 10 um length of the vbn diode's fingers} 60 185 0 0 0.2 0.2 {}
 T {power-down hold} 400 -450 0 0 0.3 0.3 {}
 T {in must be high while en is low, so first rests low and out low} 400 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -320 0 0 {name=MPH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
