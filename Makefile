@@ -113,7 +113,9 @@ cal_data: all
 SWEEP_CORNERS := tt ss ff tt_low_cold
 CROSSINGS     := ss_wcs ff_bcs ff_low tt_high_cold tt_high_hot tt_low_cold tt_low_hot sf fs
 EXTREMES      := tt_low_cold ss_low_cold ff_low_cold sf_low_cold fs_low_cold \
-                 tt_high_hot ss_high_hot ff_high_hot sf_high_hot fs_high_hot
+                 tt_high_hot ss_high_hot ff_high_hot sf_high_hot fs_high_hot \
+                 tt_low_hot ss_low_hot ff_low_hot sf_low_hot fs_low_hot \
+                 tt_high_cold ss_high_cold ff_high_cold sf_high_cold fs_high_cold
 JOBS          ?= 4
 comma         := ,
 space         := $(subst ,, )

@@ -11,25 +11,30 @@ snap internal
 # ---------------------------------------------------------------- floorplan
 # Rows stack upwards, each with its supply rail and taps at the bottom, the
 # source and drain tracks above the rail, the devices, then the gate tracks.
+# The unit array comes last, in bands of fingers stood on end.
 set top_cell       bias_trim
 set pitch          0.5
 set wire_width     0.2
 set column_pitch   0.6
 set device_gap     0.7
+set finger_gap     0.4
+set resistor_gap   2.0
+set lane_gap       1.0
 set margin         1.8
 set rail_height    0.6
 set row_gap        1.0
 set spine_width    1.0
 
 # ---------------------------------------------------------------- unit array
-# Fingers of the mirror, 1u x 25u each: device, drain net, finger count.
-set array_rows     13
-set array_columns  17
-set array_w        1
-set array_l        25
+# Units of three PMOS fingers in series: device, drain net, unit count.
+set array_rows     3
+set array_columns  53
+set unit_w         0.5
+set unit_l         10
+set unit_levels    3
 set units {
-    MPREF  pref   24
-    MBASE  vbn    80
+    MPREF  pref   42
+    MBASE  vbn    50
     MU5    unit5  32
     MU4    unit4  16
     MU3    unit3  8
@@ -39,55 +44,55 @@ set units {
 }
 
 # ---------------------------------------------------------------- other rows
-# Columns: name, w, l, drain, gate, source, as in build/xschem/bias_trim.spice.
-# Multi-finger devices are drawn finger by finger.
+# Columns: name, fingers in series, w, l, drain, gate, source, as in
+# build/xschem/bias_trim.spice. A stack is drawn as NAME1 to NAMEn from the
+# drain down, joined by the nets name_1 to name_(n-1). A gate of "-" marks a
+# resistor, whose ends take the drain and source nets.
 set nmos_misc {
-    MCASR     4     4     ncas    ncas  nref
-    MREF      16    40    nref    nref  vss
-    MCLREF    0.15  0.13  nref    en_b  vss
-    MCLCAS    0.15  0.13  ncas    en_b  vss
-    MCASC     4     4     nsw     ncas  ncopy
-    MCOPY     16    40    ncopy   nref  vss
-    MCLCOPY   0.15  0.13  ncopy   en_b  vss
-    MCLSW     0.15  0.13  nsw     en_b  vss
-    MVBN      16    16    vbn     vbn   vss
-    MCLVBN    0.15  0.13  vbn     en_b  vss
-    MMIRN     10    16    nmir    vbn   vss
-    MCLMIR    0.15  0.13  nmir    en_b  vss
-    MENN      0.15  0.13  en_b    en    vss
-    MINVN0    0.15  0.13  t0_b    t0    vss
-    MINVN1    0.15  0.13  t1_b    t1    vss
-    MINVN2    0.15  0.13  t2_b    t2    vss
-    MINVN3    0.15  0.13  t3_b    t3    vss
-    MINVN4    0.15  0.13  t4_b    t4    vss
-    MINVN5    0.15  0.13  t5_b    t5    vss
+    MCASR     1  4     4     ncas    ncas  nref
+    MREF      4  8     10    nref    nref  vss
+    MCLREF    1  0.15  0.13  nref    en_b  vss
+    MCLCAS    1  0.15  0.13  ncas    en_b  vss
+    MCASC     1  4     4     nsw     ncas  ncopy
+    MCOPY     4  8     10    ncopy   nref  rdeg
+    MCLCOPY   1  0.15  0.13  ncopy   en_b  vss
+    MCLSW     1  0.15  0.13  nsw     en_b  vss
+    MVBN      6  1     10    vbn     vbn   vss
+    MCLVBN    1  0.15  0.13  vbn     en_b  vss
+    MMIRN     6  0.8   10    nmir    vbn   vss
+    MCLMIR    1  0.15  0.13  nmir    en_b  vss
+    MENN      1  0.15  0.13  en_b    en    vss
+    MINVN0    1  0.15  0.13  t0_b    t0    vss
+    MINVN1    1  0.15  0.13  t1_b    t1    vss
+    MINVN2    1  0.15  0.13  t2_b    t2    vss
+    MINVN3    1  0.15  0.13  t3_b    t3    vss
+    MINVN4    1  0.15  0.13  t4_b    t4    vss
+    MINVN5    1  0.15  0.13  t5_b    t5    vss
 }
 set pmos_misc {
-    MSW       0.5   0.5   ncas    en_b  iref
-    MPDREF    0.5   0.5   nsw     en_b  pref
-    MCLPREF   0.15  0.5   pref    en    vdd
-    MVBP      16    8     vbp     vbp   vdd
-    MCLVBP    0.15  0.5   vbp     en    vdd
-    MPDVBP    0.5   0.5   nmir    en_b  vbp
-    MENP      0.15  0.5   en_b    en    vdd
-    MINVP0    0.15  0.5   t0_b    t0    vdd
-    MINVP1    0.15  0.5   t1_b    t1    vdd
-    MINVP2    0.15  0.5   t2_b    t2    vdd
-    MINVP3    0.15  0.5   t3_b    t3    vdd
-    MINVP4    0.15  0.5   t4_b    t4    vdd
-    MINVP5    0.15  0.5   t5_b    t5    vdd
+    MSW       1  0.5   0.5   ncas    en_b  iref
+    MPDREF    1  0.5   0.5   nsw     en_b  pref
+    MCLPREF   1  0.15  0.5   pref    en    vdd
+    MVBP      1  8     8     vbp     vbp   vdd
+    MCLVBP    1  0.15  0.5   vbp     en    vdd
+    MPDVBP    1  0.5   0.5   nmir    en_b  vbp
+    MENP      1  0.15  0.5   en_b    en    vdd
+    MINVP0    1  0.15  0.5   t0_b    t0    vdd
+    MINVP1    1  0.15  0.5   t1_b    t1    vdd
+    MINVP2    1  0.15  0.5   t2_b    t2    vdd
+    MINVP3    1  0.15  0.5   t3_b    t3    vdd
+    MINVP4    1  0.15  0.5   t4_b    t4    vdd
+    MINVP5    1  0.15  0.5   t5_b    t5    vdd
 }
 
-# steering switches, 0.15u fingers
-set switches {}
+# steering switches and degeneration
+set switch_row {}
 for {set bit 0} {$bit < 6} {incr bit} {
-    for {set finger 0} {$finger < (1 << $bit)} {incr finger} {
-        lappend switches MON${bit}_$finger   0.15 0.13 unit$bit t$bit   vbn
-    }
-    for {set finger 0} {$finger < (1 << $bit)} {incr finger} {
-        lappend switches MDUMP${bit}_$finger 0.15 0.13 unit$bit t${bit}_b vss
-    }
+    lappend switch_row MON$bit   1 0.15 0.13 unit$bit t$bit     vbn
+    lappend switch_row MDUMP$bit 1 0.15 0.13 unit$bit t${bit}_b vss
 }
+lappend switch_row RDEG1 1 0.5 100 rdeg   - rdeg_1
+lappend switch_row RDEG2 1 0.5 100 rdeg_1 - vss
 
 set port_order {iref t0 t1 t2 t3 t4 t5 en vbp vbn}
 
@@ -113,8 +118,8 @@ proc kit_cell {generator args} {
     return $kit_cells($key)
 }
 
-proc place {def x y {name ""}} {
-    getcell $def child 0 0 parent [snap $x] [snap $y]
+proc place {def x y {name ""} {turn 0}} {
+    getcell $def $turn child 0 0 parent [snap $x] [snap $y]
     if {$name ne ""} {identify $name}
 }
 
@@ -122,9 +127,13 @@ proc via {bottom top x y} {
     place [kit_cell via metalbot $bottom metaltop $top] $x $y
 }
 
-proc label_port {name layer x y} {
+proc label_net {name layer x y} {
     box values [snap $x] [snap $y] [snap $x] [snap $y]
     label $name center $layer
+}
+
+proc label_port {name layer x y} {
+    label_net $name $layer $x $y
     port make
 }
 
@@ -142,74 +151,178 @@ proc device {type w l} {
     return $def
 }
 
+# Bar contacts are off (CntB.h1), and so are the vias on the ends, whose
+# metal2 pads are under M2.d's area. The bar is drawn upright with its ends
+# labelled R1 and R2; D and S stand for the two ends.
+proc resistor {w l} {
+    global shapes top_cell
+    set def [kit_cell rppd w $w l $l bar 0 guard 0 vias 0]
+    if {![info exists shapes($def)]} {
+        load $def
+        select top cell
+        set shape [dict create bbox [box values]]
+        findlabel R1
+        lassign [box values] x y
+        dict set shape D [list $x [expr {-$y}]]
+        dict set shape S [list $x $y]
+        select clear
+        set shapes($def) $shape
+        load $top_cell
+    }
+    return $def
+}
+
+# bounding box and terminals after a clockwise turn of 0, 90 or 270
+proc frame {def turn} {
+    global shapes
+    set frame [dict create]
+    foreach terminal {D G S} {
+        if {![dict exists $shapes($def) $terminal]} continue
+        lassign [dict get $shapes($def) $terminal] x y
+        switch -- $turn {
+            0   {set point [list $x $y]}
+            90  {set point [list $y [expr {-$x}]]}
+            270 {set point [list [expr {-$y}] $x]}
+        }
+        dict set frame $terminal $point
+    }
+    lassign [dict get $shapes($def) bbox] x1 y1 x2 y2
+    switch -- $turn {
+        0   {dict set frame bbox [list $x1 $y1 $x2 $y2]}
+        90  {dict set frame bbox [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]}
+        270 {dict set frame bbox [list [expr {-$y2}] $x1 [expr {-$y1}] $x2]}
+    }
+    return $frame
+}
+
+# Table rows with a series count become one entry per finger: name, w, l,
+# drain, gate, source.
+proc expand {table} {
+    set entries {}
+    foreach {name series w l drain gate source} $table {
+        set inner [string tolower $name]
+        for {set level 1} {$level <= $series} {incr level} {
+            set upper [expr {$level == 1 ? $drain : "${inner}_[expr {$level - 1}]"}]
+            set lower [expr {$level == $series ? $source : "${inner}_$level"}]
+            lappend entries [expr {$series > 1 ? "$name$level" : $name}] $w $l $upper $gate $lower
+        }
+    }
+    return $entries
+}
+
+# ---------------------------------------------------------------- lanes
+# Tracks are packed into lanes. A net with a column runs from its first
+# terminal to the right edge and keeps its lane from there. A net with a
+# single track runs only between its own terminals, so such nets can share
+# a lane side by side. Takes net and x pairs, returns the lane of each net
+# and the lane count.
+proc pack_lanes {pairs} {
+    global lane_gap column_nets
+    set low  [dict create]
+    set high [dict create]
+    foreach {net x} $pairs {
+        if {![dict exists $low $net] || $x < [dict get $low $net]} {dict set low $net $x}
+        if {![dict exists $high $net] || $x > [dict get $high $net]} {dict set high $net $x}
+    }
+    set order {}
+    dict for {net x} $low {lappend order [list $net $x]}
+    set ends {}
+    set lane_of [dict create]
+    foreach item [lsort -real -index 1 $order] {
+        lassign $item net start
+        set end [expr {$net in $column_nets ? 1e9 : [dict get $high $net]}]
+        set lane 0
+        while {$lane < [llength $ends] && [lindex $ends $lane] + $lane_gap > $start} {incr lane}
+        if {$lane == [llength $ends]} {lappend ends $end} else {lset ends $lane $end}
+        dict set lane_of $net $lane
+    }
+    return [list $lane_of [llength $ends]]
+}
+
+proc connect {net x y1 y2} {
+    global spans
+    stub $x $y1 $y2
+    via metal1 metal2 $x $y2
+    dict lappend spans [list $net $y2] $x
+}
+
 # ---------------------------------------------------------------- row
-# Devices are given as name, w, l, drain, gate, source; a name of "-" leaves
-# its slot empty. With a slot width every device starts on the slot grid,
-# otherwise devices follow each other. Returns the height used.
-proc draw_row {type base devices {slot 0}} {
-    global shapes pitch margin device_gap rail_height spans rails wells right_end
+# Devices are given as name, w, l, drain, gate, source, and follow each
+# other along the row. Returns the height used.
+proc draw_row {type base devices} {
+    global shapes pitch margin device_gap resistor_gap rail_height rails wells \
+        right_end resistors
+
     set rail [expr {$type eq "nmos" ? "vss" : "vdd"}]
 
-    # tracks
-    set sd_nets {}
-    set gate_nets {}
-    foreach {name w l drain gate source} $devices {
-        if {$name eq "-"} continue
-        foreach net [list $drain $source] {
-            if {$net ne $rail && $net ni $sd_nets} {lappend sd_nets $net}
-        }
-        if {$gate ni $gate_nets} {lappend gate_nets $gate}
-    }
-    set y [expr {$base + $rail_height + $pitch}]
-    foreach net $sd_nets {
-        set track(sd,$net) $y
-        set y [expr {$y + $pitch}]
-    }
-    set device_bottom $y
-
-    # devices and stubs
+    # placement along the row
     set x $margin
-    set index 0
-    set device_top $device_bottom
-    set terminals {}
+    set placed {}
+    set sd_pairs {}
+    set gate_pairs {}
     foreach {name w l drain gate source} $devices {
-        if {$slot > 0} {set x [expr {$margin + $index * $slot}]}
-        incr index
-        if {$name eq "-"} continue
-        set def [device $type $w $l]
-        lassign [dict get $shapes($def) bbox] x1 y1 x2 y2
-        set origin_x [snap [expr {$x - $x1}]]
-        set origin_y [snap [expr {$device_bottom - $y1}]]
-        place $def $origin_x $origin_y $name
-        set device_top [expr {max($device_top, $origin_y + $y2)}]
-        foreach {terminal net} [list D $drain G $gate S $source] {
-            lassign [dict get $shapes($def) $terminal] tx ty
-            lappend terminals $terminal $net [snap [expr {$origin_x + $tx}]] \
-                [snap [expr {$origin_y + $ty}]]
+        if {$gate eq "-"} {
+            set def  [resistor $w $l]
+            set turn 90
+            set gap  $resistor_gap
+            set x    [expr {$x + $resistor_gap - $device_gap}]
+        } else {
+            set def  [device $type $w $l]
+            set turn 0
+            set gap  $device_gap
         }
-        set x [expr {$origin_x + $x2 + $device_gap}]
+        set frame [frame $def $turn]
+        lassign [dict get $frame bbox] x1 y1 x2 y2
+        set origin_x [snap [expr {$x - $x1}]]
+        lappend placed $name $def $turn $origin_x [list D $drain G $gate S $source]
+        foreach {terminal net} [list D $drain G $gate S $source] {
+            if {$net eq "-" || $net eq $rail} continue
+            set tx [expr {$origin_x + [lindex [dict get $frame $terminal] 0]}]
+            if {$terminal eq "G"} {lappend gate_pairs $net $tx} else {lappend sd_pairs $net $tx}
+        }
+        set x [expr {$origin_x + $x2 + $gap}]
     }
     set right_end [expr {max($right_end, $x)}]
 
-    set y [expr {$device_top + $pitch}]
-    foreach net $gate_nets {
-        set track(gate,$net) $y
-        set y [expr {$y + $pitch}]
+    # source and drain lanes
+    lassign [pack_lanes $sd_pairs] sd_lane sd_count
+    set first_lane [expr {$base + $rail_height + $pitch}]
+    set device_bottom [expr {$first_lane + $sd_count * $pitch}]
+
+    # devices and stubs
+    set device_top $device_bottom
+    set terminals {}
+    foreach {name def turn origin_x nets} $placed {
+        set frame [frame $def $turn]
+        lassign [dict get $frame bbox] x1 y1 x2 y2
+        set origin_y [snap [expr {$device_bottom - $y1}]]
+        place $def $origin_x $origin_y $name $turn
+        set device_top [expr {max($device_top, $origin_y + $y2)}]
+        if {$turn == 90} {
+            lappend resistors [expr {$origin_x + $x1}] [expr {$origin_y + $y1}] \
+                              [expr {$origin_x + $x2}] [expr {$origin_y + $y2}]
+        }
+        foreach {terminal net} $nets {
+            if {$net eq "-"} continue
+            lassign [dict get $frame $terminal] tx ty
+            lappend terminals $terminal $net [snap [expr {$origin_x + $tx}]] \
+                [snap [expr {$origin_y + $ty}]]
+        }
     }
-    set height [expr {$y - $base}]
+
+    # gate lanes
+    lassign [pack_lanes $gate_pairs] gate_lane gate_count
+    set first_gate [expr {$device_top + $pitch}]
+    set height [expr {$first_gate + $gate_count * $pitch - $base}]
 
     foreach {terminal net tx ty} $terminals {
         if {$terminal eq "G"} {
-            set end $track(gate,$net)
+            connect $net $tx $ty [expr {$first_gate + [dict get $gate_lane $net] * $pitch}]
         } elseif {$net eq $rail} {
             stub $tx $ty [expr {$base + $rail_height / 2.0}]
-            continue
         } else {
-            set end $track(sd,$net)
+            connect $net $tx $ty [expr {$first_lane + [dict get $sd_lane $net] * $pitch}]
         }
-        stub $tx $ty $end
-        via metal1 metal2 $tx $end
-        dict lappend spans [list $net $end] $tx
     }
 
     lappend rails $rail $base
@@ -219,12 +332,101 @@ proc draw_row {type base devices {slot 0}} {
     return $height
 }
 
+# ---------------------------------------------------------------- band
+# A band is one row of units. The fingers of a unit stand on end side by
+# side, turned 90 and 270 in turn, so the drain and the second inner net of
+# the stack come out on top and the first inner net and the vdd source at
+# the bottom. The gates meet on a metal2 line across the middle. Every band
+# has its own vdd rail and taps, which keeps each finger within the 20 um of
+# LU.a.
+
+# turn, net and terminal on top, net and terminal at the bottom
+proc finger {owner level} {
+    global unit_levels drain_of
+    set inner  [string tolower $owner]
+    set drain  [expr {$level == 1 ? $drain_of($owner) : "${inner}_[expr {$level - 1}]"}]
+    set source [expr {$level == $unit_levels ? "vdd" : "${inner}_$level"}]
+    if {$level % 2} {
+        return [list 90 $drain D $source S]
+    }
+    return [list 270 $source S $drain D]
+}
+
+# Returns the height used.
+proc draw_band {base owners} {
+    global shapes pitch margin finger_gap rail_height rails wells right_end \
+        unit_w unit_l unit_levels spans finger_count
+
+    set def [device pmos $unit_w $unit_l]
+    foreach turn {90 270} {set frames($turn) [frame $def $turn]}
+    lassign [dict get $frames(90) bbox] x1 y1 x2 y2
+    set finger_pitch [expr {$x2 - $x1 + $finger_gap}]
+
+    # fingers along the band
+    set fingers {}
+    set top_pairs {}
+    set bottom_pairs {}
+    set count 0
+    foreach owner $owners {
+        for {set level 1} {$level <= $unit_levels} {incr level} {
+            set x [expr {$margin + $count * $finger_pitch}]
+            incr count
+            if {$owner eq "-"} continue
+            lassign [finger $owner $level] turn top top_terminal bottom bottom_terminal
+            set frame $frames($turn)
+            set origin_x [snap [expr {$x - [lindex [dict get $frame bbox] 0]}]]
+            set name ${owner}${level}_[incr finger_count]
+            lappend fingers $name $turn $origin_x $top $top_terminal $bottom $bottom_terminal
+            set tx [expr {$origin_x + [lindex [dict get $frame $top_terminal] 0]}]
+            lappend top_pairs $top $tx
+            if {$bottom ne "vdd"} {lappend bottom_pairs $bottom $tx}
+        }
+    }
+    set right_end [expr {max($right_end, $margin + $count * $finger_pitch)}]
+
+    # lanes below and above the fingers
+    lassign [pack_lanes $bottom_pairs] bottom_lane bottom_count
+    lassign [pack_lanes $top_pairs] top_lane top_count
+    set first_bottom [expr {$base + $rail_height + $pitch}]
+    set finger_bottom [expr {$first_bottom + $bottom_count * $pitch}]
+    set origin_y [snap [expr {$finger_bottom - [lindex [dict get $frames(90) bbox] 1]}]]
+    set finger_top [expr {$origin_y + [lindex [dict get $frames(90) bbox] 3]}]
+    set first_top [expr {$finger_top + $pitch}]
+
+    foreach {name turn origin_x top top_terminal bottom bottom_terminal} $fingers {
+        set frame $frames($turn)
+        place $def $origin_x $origin_y $name $turn
+        lassign [dict get $frame $top_terminal] tx ty
+        connect $top [snap [expr {$origin_x + $tx}]] [snap [expr {$origin_y + $ty}]] \
+            [expr {$first_top + [dict get $top_lane $top] * $pitch}]
+        lassign [dict get $frame $bottom_terminal] tx ty
+        set tx [snap [expr {$origin_x + $tx}]]
+        set ty [snap [expr {$origin_y + $ty}]]
+        if {$bottom eq "vdd"} {
+            stub $tx $ty [expr {$base + $rail_height / 2.0}]
+        } else {
+            connect $bottom $tx $ty [expr {$first_bottom + [dict get $bottom_lane $bottom] * $pitch}]
+        }
+        lassign [dict get $frame G] gx gy
+        set gx [snap [expr {$origin_x + $gx}]]
+        set gy [snap [expr {$origin_y + $gy}]]
+        via metal1 metal2 $gx $gy
+        dict lappend spans [list pref $gy] $gx
+    }
+
+    lappend rails vdd $base
+    lappend wells [expr {$base - 0.4}] [expr {$finger_top + 0.4}]
+    return [expr {$first_top + $top_count * $pitch - $base}]
+}
+
 # ---------------------------------------------------------------- array plan
 # The slots are filled point-symmetrically about the array centre, so every
 # device has its centroid there and linear gradients cancel in x and y. The
 # one device with an odd count takes the centre; the spare pairs sit at the
-# start of the bottom row and the end of the top row. The other pairs are
-# dealt by largest deficit, which interleaves the devices along each row.
+# start of the bottom band and the end of the top band. The other pairs are
+# dealt by largest deficit, which interleaves the devices along each band.
+# The fingers of every unit stand in the same order, so each stack level of
+# every device has its centroid at one common point too.
 set slots      [expr {$array_rows * $array_columns}]
 set centre     [expr {($slots - 1) / 2}]
 set pair_total 0
@@ -239,7 +441,7 @@ if {[llength $odd] != 1 || $slots % 2 == 0} {
     error "bias_trim: a point-symmetric array needs one odd device and an odd slot count"
 }
 set spare [expr {$centre - $pair_total}]
-if {$spare < 0} {error "bias_trim: $slots slots hold too few fingers"}
+if {$spare < 0} {error "bias_trim: $slots slots hold too few units"}
 
 for {set s 0} {$s < $spare} {incr s} {
     set owner($s) -
@@ -265,47 +467,74 @@ set owner($centre) [lindex $odd 0]
 
 foreach {name net count} $units {set drain_of($name) $net}
 
+for {set row 0} {$row < $array_rows} {incr row} {
+    set band($row) {}
+    for {set column 0} {$column < $array_columns} {incr column} {
+        lappend band($row) $owner([expr {$row * $array_columns + $column}])
+    }
+}
+
+# ---------------------------------------------------------------- net plan
+# A net gets a metal3 column if it is a port or has more than one track:
+# tracks in several rows, or source and drain and gate tracks in one row.
+set rows [list nmos [expand $nmos_misc] \
+               nmos [expand $switch_row] \
+               pmos [expand $pmos_misc]]
+set places [dict create]
+set row_index 0
+foreach {type entries} $rows {
+    set rail [expr {$type eq "nmos" ? "vss" : "vdd"}]
+    foreach {name w l drain gate source} $entries {
+        foreach net [list $drain $source] {
+            if {$net ne $rail} {dict set places $net "$row_index sd" 1}
+        }
+        if {$gate ne "-"} {dict set places $gate "$row_index gate" 1}
+    }
+    incr row_index
+}
+for {set row 0} {$row < $array_rows} {incr row} {
+    foreach device $band($row) {
+        if {$device eq "-"} continue
+        for {set level 1} {$level <= $unit_levels} {incr level} {
+            lassign [finger $device $level] turn top top_terminal bottom bottom_terminal
+            dict set places $top "band$row top" 1
+            if {$bottom ne "vdd"} {dict set places $bottom "band$row bottom" 1}
+        }
+        dict set places pref "band$row gate" 1
+    }
+}
+set column_nets {}
+dict for {net where} $places {
+    if {$net in $port_order || [dict size $where] > 1} {lappend column_nets $net}
+}
+
 # ---------------------------------------------------------------- bias_trim
 cellname create $top_cell
 load $top_cell
-set spans     [dict create]
-set rails     {}
-set wells     {}
-set right_end 0
+set spans        [dict create]
+set rails        {}
+set wells        {}
+set resistors    {}
+set right_end    0
+set finger_count 0
 
 set y 0
-set y [expr {$y + [draw_row nmos $y $nmos_misc] + $row_gap}]
-set y [expr {$y + [draw_row nmos $y $switches] + $row_gap}]
-set y [expr {$y + [draw_row pmos $y $pmos_misc] + $row_gap}]
-
-lassign [dict get $shapes([device pmos $array_w $array_l]) bbox] x1 y1 x2 y2
-set slot_width [expr {$x2 - $x1 + $device_gap}]
-set finger 0
+foreach {type entries} $rows {
+    set y [expr {$y + [draw_row $type $y $entries] + $row_gap}]
+}
 for {set row 0} {$row < $array_rows} {incr row} {
-    set entries {}
-    for {set column 0} {$column < $array_columns} {incr column} {
-        set name $owner([expr {$row * $array_columns + $column}])
-        if {$name eq "-"} {
-            lappend entries - 0 0 - - -
-            continue
-        }
-        lappend entries ${name}_$finger $array_w $array_l $drain_of($name) pref vdd
-        incr finger
-    }
-    set y [expr {$y + [draw_row pmos $y $entries $slot_width] + $row_gap}]
+    set y [expr {$y + [draw_band $y $band($row)] + $row_gap}]
 }
 set block_top [expr {$y - $row_gap}]
 
 # columns
-# Every signal net gets a metal3 column right of the rows; it joins the
+# Every net with a column gets it right of the rows; the column joins the
 # net's tracks and carries the port label.
-set nets {}
-dict for {key xs} $spans {
-    set net [lindex $key 0]
-    if {$net ni $nets} {lappend nets $net}
+set ordered {}
+foreach net $port_order {
+    if {$net in $column_nets} {lappend ordered $net}
 }
-set ordered $port_order
-foreach net [lsort $nets] {
+foreach net [lsort $column_nets] {
     if {$net ni $ordered} {lappend ordered $net}
 }
 set x [expr {$right_end + $column_pitch}]
@@ -317,14 +546,22 @@ set vss_spine [snap [expr {$x + $column_pitch}]]
 set width     [snap [expr {$vss_spine + $spine_width}]]
 
 # tracks
+# A net without a column carries its name on its track, so that the
+# extraction keeps the name where the match cannot give it, as between two
+# resistors in series.
 dict for {key xs} $spans {
     lassign $key net track_y
-    via metal2 metal3 $column_x($net) $track_y
-    lappend reach($net) $track_y
-    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - $wire_width / 2.0}] \
-                [expr {$track_y - $wire_width / 2.0}] \
-                [expr {$column_x($net) + $wire_width / 2.0}] \
-                [expr {$track_y + $wire_width / 2.0}]
+    set xs [lsort -real $xs]
+    if {[info exists column_x($net)]} {
+        via metal2 metal3 $column_x($net) $track_y
+        lappend reach($net) $track_y
+        set right $column_x($net)
+    } else {
+        set right [lindex $xs end]
+        label_net $net metal2 [lindex $xs 0] $track_y
+    }
+    rect metal2 [expr {[lindex $xs 0] - $wire_width / 2.0}] [expr {$track_y - $wire_width / 2.0}] \
+                [expr {$right + $wire_width / 2.0}] [expr {$track_y + $wire_width / 2.0}]
 }
 foreach net $ordered {
     set ys [lsort -real $reach($net)]
@@ -365,7 +602,7 @@ foreach {net base} $rails {
     rect ${diff}cont  [expr {$left + 0.4}] [expr {$base + 0.2}] [expr {$right - 0.4}] [expr {$top - 0.2}]
 }
 
-# The PMOS rows are adjacent, so one well covers them all.
+# The PMOS rows and bands are adjacent, so one well covers them all.
 rect nwell $vdd_spine [tcl::mathfunc::min {*}$wells] \
            [expr {$vss_spine - $column_pitch + 0.3}] [tcl::mathfunc::max {*}$wells]
 rect metal1 $vdd_spine $vdd_low [expr {$vdd_spine + $spine_width}] $vdd_high
@@ -373,7 +610,19 @@ rect metal1 $vss_spine $vss_low $width $vss_high
 label_port vdd metal1 [expr {$vdd_spine + $spine_width / 2.0}] [expr {$vdd_low + $rail_height / 2.0}]
 label_port vss metal1 [expr {$vss_spine + $spine_width / 2.0}] [expr {$vss_low + $rail_height / 2.0}]
 
-puts [format "bias_trim: %.2f x %.2f um, %d unit fingers" $width $block_top $finger]
+# resistor blocks
+# Magic writes rppd without EXTBlock, which the kit's deck needs over each
+# bar (Rppd.d), so it goes out as a mask hint the size of the bar's pSD.
+# The property takes the boxes as separate words in microns, because a
+# single list word gives only its first box.
+set hints {}
+foreach {x1 y1 x2 y2} $resistors {
+    lappend hints [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
+}
+property MASKHINTS_EXTBLOCK {*}$hints
+
+puts [format "bias_trim: %.2f x %.2f um, %d unit fingers" $width $block_top \
+          [expr {($slots - 2 * $spare) * $unit_levels}]]
 
 # ---------------------------------------------------------------- output
 load $top_cell

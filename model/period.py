@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from model import ModelError
 
-BASE_UNITS = 80
+BASE_UNITS = 50
 MID_CODE   = 32
 
 

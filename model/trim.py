@@ -8,7 +8,7 @@ from model import ModelError
 
 REFERENCE_HZ = 4e6
 PERIODS      = 8
-THRESHOLD    = 318
+THRESHOLD    = 317
 COUNT_WIDTH  = 10
 TRIM_BITS    = 6
 TOP_CODE     = (1 << TRIM_BITS) - 1

@@ -6,7 +6,7 @@ module cal_logic #(
     parameter int START_CYCLES = 400,
     parameter int STEP_CYCLES  = 64,
     parameter int PERIODS      = 8,
-    parameter int THRESHOLD    = 318,
+    parameter int THRESHOLD    = 317,
     parameter int COUNT_WIDTH  = 10
 ) (
     input  logic       clk_ref,

@@ -11,7 +11,7 @@ import re
 import sys
 
 TARGET_US = 9.94
-BASE = 80
+BASE = 50
 CODES = (0, 63)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -30,7 +30,7 @@ The shortest bench of each block was run once at each crossing of the
 architecture's verification plan, outside CI, by make crossings (signoff sim
 of benches/crossings.toml, extracted core, one thread a run). The code for
 {target} µs is fitted to the periods at codes 0 and 63 with the period
-following (80 + code)^-k. The first edge is that of the core bench at code 32,
+following (50 + code)^-k. The first edge is that of the core bench at code 32,
 worst of its nine releases, against half the period measured in the same run.
 The power-down current is that of the pdn bench, vdda and iref together.
 The figures are given in the following table.

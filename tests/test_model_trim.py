@@ -9,7 +9,7 @@ from model import ModelError, period, trim
 
 def ring(target_code, k=1.0):
     """Period that crosses the decision point near target_code."""
-    decision = 318.5 / (trim.PERIODS * trim.REFERENCE_HZ)
+    decision = 317.5 / (trim.PERIODS * trim.REFERENCE_HZ)
     return lambda code: decision * ((period.BASE_UNITS + target_code) / (period.BASE_UNITS + code)) ** k
 
 
@@ -17,7 +17,7 @@ def ring(target_code, k=1.0):
 def test_count_at_target():
     assert trim.window_count(10e-6) == 320
     assert trim.window_count(9.94e-6) == 318
-    assert not trim.too_slow(318) and trim.too_slow(319)
+    assert not trim.too_slow(317) and trim.too_slow(318)
 
 
 def test_count_saturates_slow():

@@ -9,7 +9,7 @@ module cal_logic_tb;
     localparam real BIT_TIME     = 10000.0;
     localparam real BASE         = 80.0;
     localparam int  PERIODS      = 8;
-    localparam int  THRESHOLD    = 318;
+    localparam int  THRESHOLD    = 317;
     localparam real COUNT_TIME   = REF_PERIOD / PERIODS;
     localparam real DONE_LIMIT   = 1.0e6;
     localparam int  CASE_CYCLES  = 8000;
