@@ -120,6 +120,13 @@ JOBS          ?= 4
 comma         := ,
 space         := $(subst ,, )
 
+# Operating points of bias_trim with one stage's starving devices as loads,
+# and the settling of pref, vbn and vbp after 16-code steps (Barsync design
+# notes, section 1.25).
+.PHONY: bias-op
+bias-op: netlist
+	python3 scripts/bias_op.py --folder $(BUILD)/bias_op --jobs $(JOBS)
+
 .PHONY: sweep crossings
 sweep: all
 	@set -o pipefail; \
