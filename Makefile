@@ -243,15 +243,15 @@ pytest:
 	python3 -m pytest -q tests
 
 # Every configuration runs at once, each printed when it ends. cal_data is
-# one run and gets one core, and trim_range's twenty short runs take about
-# 7.4 CPU minutes, so one core serves it too. The core's faults rerun their
+# one run and gets one core, and trim_range's sixty short runs of one or two
+# CPU minutes each get two. The core's faults rerun their
 # rows one corner after another after its spec rows, so it gets three cores
 # to end well before the whole-circuit runs.
 SIGNOFF_CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS     ?= $(shell nproc)
 JOBS_cal_data    := 1
 JOBS_gated_core  := 3
-JOBS_trim_range  := 1
+JOBS_trim_range  := 2
 run_config       = ( signoff run -j $(or $(JOBS_$(1)),$(SIGNOFF_JOBS)) $(2) > $(BUILD)/signoff-$(1).log 2>&1; \
                      echo $$? > $(BUILD)/signoff-$(1).status )
 

@@ -392,3 +392,171 @@ following table.
      - signoff/trim_range.toml in every CI run, and make crossings by
        hand.
      - yes
+
+5 Review of the bias chain
+==========================
+
+The resized bias chain of commit a4cb6e1 was reviewed by one CI run on a
+fresh clone and by operating points of bias_trim and of single kit devices,
+and the plan changed after it was reviewed again by reading and hand
+calculation. The chain was then rebuilt with every device inside the kit's
+model range and a degenerated reference copy. Findings O3, O7 and O9 of the
+review of the resized bias chain (the din filter, CI time and the gate net)
+are left to later work.
+
+Findings O1 to O8 come from the review of the resized bias chain and P1 to P6
+from the review of the changed plan, and they are listed in the following
+table. Figures from signoff sim on the schematic are single runs on the
+schematic netlists of commit b307c6c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Exists
+   * - O1
+     - The chain ran in weak inversion with its diodes at 0.09 to 0.22 V,
+       where the long NMOS copies follow their drain voltage. The stage
+       pull-down at a fixed code rose from 112.7 to 144.0 nA from -40 to
+       85 °C at tt, which gave drifts of 4.54 and 5.87 %.
+     - major
+     - The mirrors hold their current against drain voltage. From 0.3 V to
+       VDD - 0.3 V of drain a stage copy moves by 2.4 to 3.4 % (MNS) and
+       0.8 to 1.8 % (MPS) at tt, ss and ff, -40 to 85 °C, with vbn at 0.33
+       to 0.54 V. The temperature slope is set on purpose (P1).
+     - make bias-op (benches/bias_op.sp) by hand, and temperature_drift in
+       every CI run.
+     - yes
+   * - O2
+     - Over ten samples the code for Tb was 4.63 at fs, 1.08 V, 85 °C, bcs
+       and 66.7 at ff, 1.32 V, -40 °C, wcs. No base holds that current
+       ratio of 1.73 within the margins and a worst-case error of 1.5 %.
+     - major
+     - With the period flat over temperature the lowest code lies at ss,
+       1.08 V, -40 °C, bcs and the highest at ff, 1.32 V, 85 °C, wcs. The
+       ring at a fixed current follows VDD^1.5 to 1.7, because the window
+       between the input devices' thresholds grows with the supply, and the
+       current span is 1.9 rather than the plan's 1.67. The base fell to 50
+       units against a 42-unit reference diode, and the threshold to 317.
+     - signoff/trim_range.toml in every CI run (corners ss_low_cold and
+       ff_high_hot added, none dropped), period_error and
+       period_error_mismatch, and the budget at the worst code (design
+       notes, section 1.25).
+     - yes
+   * - O4
+     - Active power at tt was 1.93 µW against 1.12 µW before, above the
+       architecture's budget, because the vbn and vbp diodes carried twice
+       the stage mirrors' current.
+     - minor
+     - The diodes carry the stage mirrors' own current (a ratio of one).
+       The architecture's budget is 1.16 µW at tt (P5).
+     - active_power in every CI run.
+     - yes
+   * - O5
+     - Power-down current was 2.39 nA at tt and 66.9 nA at ff, 1.32 V,
+       85 °C, above the specification's stretch limit of 50 nA. The first
+       ring stage's off MNS, 8/16 µm, held the full supply.
+     - minor
+     - That MNS is a stack of six 1/10 µm fingers. Power-down current is
+       0.96 nA at tt and 42.5 nA at ff, 1.32 V, 85 °C (pdn bench, signoff
+       sim on the schematic).
+     - powerdown_current and powerdown_current_hot in every CI run.
+     - yes
+   * - O6
+     - The README and the datasheet gave the figures of an earlier run, of a
+       design without the resized chain and the din filter.
+     - minor
+     - The README's results table and the datasheet's tables are written
+       from the closing CI run of this design and name its commit.
+     - The closing CI run, whose commit both tables name.
+     - yes
+   * - O8
+     - Fifteen MOS instances lay outside the kit's model range (L of 0.13 to
+       10 µm, W of 0.15 to 10 µm a finger), among them MREF and MCOPY at
+       16/40 µm and the trim units' 1/25 µm fingers. The resizing leaned on
+       effects that the model does not vouch for.
+     - major
+     - Long channels are series stacks of 10 µm fingers: MREF and MCOPY
+       four 8/10 µm, each PMOS unit three 0.5/10 µm (42 units in pref, 50 in
+       the base, 63 in the six bits), MVBN and each stage's MNS six 1/10 µm,
+       MMIRN six 0.8/10 µm. scripts/model_range.py finds no device outside
+       the range in the netlists and benches.
+     - The list in the design notes, section 1.25, and
+       tests/test_model_range.py.
+     - yes
+   * - P1
+     - The ring alone slows by about 11 % from -40 to 85 °C at a fixed
+       current. A current flat over temperature still leaves a drift near
+       5 % and a code span of about 1.67, which a base of 80 cannot hold.
+     - major
+     - About 100 kΩ of rppd under the reference copy MCOPY sets the slope.
+       The copy rises about 7 % from -40 to 85 °C and cancels the ring's own
+       8 % slowing at a fixed current. temperature_drift at tt is 0.40 %
+       (-40 °C) and 0.46 % (85 °C), against 4.54 and 5.87 % before (signoff
+       sim on the schematic). The base and span are given under O2.
+     - temperature_drift, signoff/trim_range.toml, period_error and
+       period_error_mismatch in every CI run.
+     - yes
+   * - P2
+     - A PMOS unit in strong inversion at about 1.25 nA needs W/L near
+       1/800. pref then carries about 37 pF and settles with a time constant
+       of about 30 µs, and the first counted window after the start wait
+       reads 10 to 30 % slow.
+     - major
+     - The units stay in moderate inversion at about 2.1 nA each. pref
+       still settles with a time constant of 4.6 to 5.8 µs at tt, ss and ff
+       over temperature, above the architecture's 3 µs, and stands in
+       signoff/pending.
+     - bias_settling in every CI run, and make bias-op by hand.
+     - yes
+   * - P3
+     - With a vbn diode gm of about 0.74 µS and about 11 pF on vbn the time
+       constant is about 15 µs. A 16-code step followed by the 16 µs step
+       wait leaves the counted window about 1 % off, and no row covers a
+       step.
+     - major
+     - vbn and vbp settle their first decade within 2.3 to 3.5 µs of a
+       16-code step, and the rest follows pref (P2), which the step moves by
+       only 0.2 to 0.45 mV. Row code_step_settling (benches/code_step.sp,
+       code 32 to 16, first counted window against a repeated one, at most
+       0.1 %) is 0.004 % at tt (signoff sim on the schematic).
+     - code_step_settling at tt, ss and ff and bias_settling in every CI
+       run, and make bias-op by hand.
+     - yes
+   * - P4
+     - Stacking every long device in 10 µm fingers adds about 140 devices to
+       a run of about 204. At about 0.5 % of a cdr run per device, cdr comes
+       near 35 CPU minutes and CI near 72 minutes.
+     - major
+     - Only the devices that need long channels are stacked. MVBP and each
+       MPS are one 8/8 µm finger, the squarer's MNL one 2/10 µm and MPL
+       three 9/8 µm fingers, the din filter's MNS six 0.5/10 µm, and the
+       bench's reference mirror two 16/8 µm devices (8 µm fingers) in series
+       on each side. A cdr run on the schematic holds 292 MOS against 225 at
+       a4cb6e1.
+     - cpu_min of the cdr runs and CI's wall time in every CI run, and the
+       device list in the design notes, section 1.25.
+     - yes
+   * - P5
+     - The plan's power table left out the reference copy into the PMOS
+       diode (100 nA, 0.12 µW) and the trim units switched to ground (about
+       39 nA at code 32, 0.05 µW).
+     - minor
+     - Both branches are counted, and the architecture's budget is 1.16 µW
+       at tt. The diodes carry the stage mirrors' own current (O4).
+     - active_power in every CI run.
+     - yes
+   * - P6
+     - A strong-inversion reference diode near 0.47 V, its cascode's
+       saturation voltage and the PMOS diode's 0.55 V add up to about 1.1 V,
+       above the 1.08 V supply at ss, -40 °C.
+     - minor
+     - The cascodes MCASR and MCASC are kept, because nref sits at 0.13 to
+       0.27 V and leaves the cascode its headroom at ss, 1.08 V, -40 °C.
+     - make bias-op by hand, and bias_settling at ss in every CI run.
+     - yes

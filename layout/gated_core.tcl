@@ -23,82 +23,93 @@ set tracks(middle) 9
 set tracks(top)    7
 
 # ---------------------------------------------------------------- devices
-# Columns of each leaf: name, type, w, l, drain, gate, source, as in
-# build/xschem/<cell>.spice. Bulk goes to the rail of its type.
+# Columns of each leaf: name, type, w, l, drain, gate, source and turn, nets
+# as in build/xschem/<cell>.spice. Bulk goes to the rail of its type.
+# The 10 um fingers stand on end to keep the stacks narrow (turn 90 puts the
+# drain on top, 270 at the bottom). A stack alternates the two, so every inner
+# net joins two neighbouring fingers in one channel. Note that the gate stub of
+# a turned finger passes its facing contact at 0.19 um (M1.b asks 0.18 um).
 set devices(cs_stage) {
-    MPS  pmos  8     8     psource  vbp     vdd
-    MNS  nmos  8     16    nsource  vbn     vss
-    MPI  pmos  0.6   0.13  out      in      psource
-    MNI  nmos  0.3   0.13  out      in      nsource
-    MPR  pmos  0.3   0.13  out      set_b   vdd
-    MNR  nmos  0.15  0.13  out      clr     vss
+    MPS   pmos  8     8     psource  vbp     vdd      0
+    MNS1  nmos  1     10    nsource  vbn     mns_1    270
+    MNS2  nmos  1     10    mns_1    vbn     mns_2    90
+    MNS3  nmos  1     10    mns_2    vbn     mns_3    270
+    MNS4  nmos  1     10    mns_3    vbn     mns_4    90
+    MNS5  nmos  1     10    mns_4    vbn     mns_5    270
+    MNS6  nmos  1     10    mns_5    vbn     vss      90
+    MPI   pmos  0.6   0.13  out      in      psource  0
+    MNI   nmos  0.3   0.13  out      in      nsource  0
+    MPR   pmos  0.3   0.13  out      set_b   vdd      0
+    MNR   nmos  0.15  0.13  out      clr     vss      0
 }
 set devices(sq_buf) {
-    MPL0 pmos  8     4     psource  vbp     vdd
-    MPL1 pmos  8     4     psource  vbp     vdd
-    MNL0 nmos  8     4     nsource  vbn     vss
-    MNL1 nmos  8     4     nsource  vbn     vss
-    MNL2 nmos  8     4     nsource  vbn     vss
-    MNL3 nmos  8     4     nsource  vbn     vss
-    MNL4 nmos  8     4     nsource  vbn     vss
-    MPI  pmos  0.15  0.13  first    in      psource
-    MNI  nmos  0.15  0.39  first    in      nsource
-    MPH  pmos  0.15  0.13  psource  en      vdd
-    MNH  nmos  0.15  0.13  nsource  en_b    vss
-    MNO  nmos  0.3   0.13  first    en_b    vss
-    MPE  pmos  0.3   0.13  en_b     en      vdd
-    MNE  nmos  0.15  0.13  en_b     en      vss
-    MPS  pmos  0.15  0.13  second   first   vdd
-    MNS  nmos  0.15  0.13  second   first   vss
-    MPD  pmos  1.8   0.13  out      second  vdd
-    MND  nmos  0.9   0.13  out      second  vss
+    MPL0  pmos  9     8     psource  vbp     vdd      0
+    MPL1  pmos  9     8     psource  vbp     vdd      0
+    MPL2  pmos  9     8     psource  vbp     vdd      0
+    MNL   nmos  2     10    nsource  vbn     vss      90
+    MPI   pmos  0.15  0.13  first    in      psource  0
+    MNI   nmos  0.15  0.39  first    in      nsource  0
+    MPH   pmos  0.15  0.13  psource  en      vdd      0
+    MNH   nmos  0.15  0.13  nsource  en_b    vss      0
+    MNO   nmos  0.3   0.13  first    en_b    vss      0
+    MPE   pmos  0.3   0.13  en_b     en      vdd      0
+    MNE   nmos  0.15  0.13  en_b     en      vss      0
+    MPS   pmos  0.15  0.13  second   first   vdd      0
+    MNS   nmos  0.15  0.13  second   first   vss      0
+    MPD   pmos  1.8   0.13  out      second  vdd      0
+    MND   nmos  0.9   0.13  out      second  vss      0
 }
 set devices(edge_xnor) {
-    MP1   pmos  0.15  0.13  din_b   din     vdd
-    MN1   nmos  0.15  0.13  din_b   din     vss
-    MP2   pmos  0.15  0.13  ddin_b  ddin    vdd
-    MN2   nmos  0.15  0.13  ddin_b  ddin    vss
-    MP3   pmos  0.15  0.13  pullup  din     vdd
-    MP4   pmos  0.15  0.13  pullup  ddin    vdd
-    MP5   pmos  0.15  0.13  differ  din_b   pullup
-    MP6   pmos  0.15  0.13  differ  ddin_b  pullup
-    MN3   nmos  0.15  0.13  differ  din     stack1
-    MN4   nmos  0.15  0.13  stack1  ddin    vss
-    MN5   nmos  0.15  0.13  differ  din_b   stack2
-    MN6   nmos  0.15  0.13  stack2  ddin_b  vss
-    MP7   pmos  0.15  0.13  run     done    vdd
-    MP8   pmos  0.15  0.13  run     differ  vdd
-    MN7   nmos  0.15  0.13  run     done    stack3
-    MN8   nmos  0.15  0.13  stack3  differ  vss
-    MP9   pmos  0.15  0.13  gate_b  osc_en  vdd
-    MP10  pmos  0.15  0.13  gate_b  run     vdd
-    MN9   nmos  0.15  0.13  gate_b  osc_en  stack4
-    MN10  nmos  0.15  0.13  stack4  run     vss
-    MP11  pmos  0.15  0.13  gate    gate_b  vdd
-    MN11  nmos  0.15  0.13  gate    gate_b  vss
+    MP1   pmos  0.15  0.13  din_b    din     vdd      0
+    MN1   nmos  0.15  0.13  din_b    din     vss      0
+    MP2   pmos  0.15  0.13  ddin_b   ddin    vdd      0
+    MN2   nmos  0.15  0.13  ddin_b   ddin    vss      0
+    MP3   pmos  0.15  0.13  pullup   din     vdd      0
+    MP4   pmos  0.15  0.13  pullup   ddin    vdd      0
+    MP5   pmos  0.15  0.13  differ   din_b   pullup   0
+    MP6   pmos  0.15  0.13  differ   ddin_b  pullup   0
+    MN3   nmos  0.15  0.13  differ   din     stack1   0
+    MN4   nmos  0.15  0.13  stack1   ddin    vss      0
+    MN5   nmos  0.15  0.13  differ   din_b   stack2   0
+    MN6   nmos  0.15  0.13  stack2   ddin_b  vss      0
+    MP7   pmos  0.15  0.13  run      done    vdd      0
+    MP8   pmos  0.15  0.13  run      differ  vdd      0
+    MN7   nmos  0.15  0.13  run      done    stack3   0
+    MN8   nmos  0.15  0.13  stack3   differ  vss      0
+    MP9   pmos  0.15  0.13  gate_b   osc_en  vdd      0
+    MP10  pmos  0.15  0.13  gate_b   run     vdd      0
+    MN9   nmos  0.15  0.13  gate_b   osc_en  stack4   0
+    MN10  nmos  0.15  0.13  stack4   run     vss      0
+    MP11  pmos  0.15  0.13  gate     gate_b  vdd      0
+    MN11  nmos  0.15  0.13  gate     gate_b  vss      0
 }
 set devices(din_filter) {
-    MPS  pmos  4     8     psource  vbp     vdd
-    MNS  nmos  4     16    nsource  vbn     vss
-    MPI  pmos  0.6   0.13  node     din     psource
-    MNI  nmos  0.3   0.13  node     din     nsource
-    MPR  pmos  0.3   0.13  node     en      vdd
-    MPT  pmos  0.6   2     first    node    vdd
-    MNT  nmos  0.15  2     first    node    vss
-    MPA  pmos  0.15  0.13  second   first   vdd
-    MNA  nmos  0.15  0.13  second   first   vss
-    MPD  pmos  0.6   0.13  dinf     second  vdd
-    MND  nmos  0.3   0.13  dinf     second  vss
+    MPS   pmos  4     8     psource  vbp     vdd      0
+    MNS1  nmos  0.5   10    nsource  vbn     mns_1    270
+    MNS2  nmos  0.5   10    mns_1    vbn     mns_2    90
+    MNS3  nmos  0.5   10    mns_2    vbn     mns_3    270
+    MNS4  nmos  0.5   10    mns_3    vbn     mns_4    90
+    MNS5  nmos  0.5   10    mns_4    vbn     mns_5    270
+    MNS6  nmos  0.5   10    mns_5    vbn     vss      90
+    MPI   pmos  0.6   0.13  node     din     psource  0
+    MNI   nmos  0.3   0.13  node     din     nsource  0
+    MPR   pmos  0.3   0.13  node     en      vdd      0
+    MPT   pmos  0.6   2     first    node    vdd      0
+    MNT   nmos  0.15  2     first    node    vss      0
+    MPA   pmos  0.15  0.13  second   first   vdd      0
+    MNA   nmos  0.15  0.13  second   first   vss      0
+    MPD   pmos  0.6   0.13  dinf     second  vdd      0
+    MND   nmos  0.3   0.13  dinf     second  vss      0
 }
 
 # ---------------------------------------------------------------- channels
-# One metal2 track per entry, counted away from the devices; nets sharing an
-# entry must not overlap in x. Nets in the column list get a metal3 column
-# at the right edge, which ties channels together and, for ports, runs down
-# below the vss rail as the pin.
+# One metal2 track per entry, counted away from the devices. Nets sharing an
+# entry must stay apart in x, or the leaf stops with an error. Nets in the
+# column list get a metal3 column at the right edge, which ties channels
+# together and, for ports, runs down below the vss rail as the pin.
 set channels(cs_stage) {
-    bottom  {out nsource}
-    middle  {in vbn clr vbp set_b}
+    bottom  {{mns_2 mns_4} out nsource}
+    middle  {{mns_1 mns_3 mns_5} in vbn clr vbp set_b}
     top     {out psource}
 }
 set columns(cs_stage)  {out in set_b clr vbp vbn}
@@ -106,10 +117,10 @@ set ports(cs_stage)    {in out set_b clr vbp vbn}
 
 set channels(sq_buf) {
     bottom  {out second en_b nsource first}
-    middle  {vbn in en first second en_b vbp}
+    middle  {nsource vbn in en first second en_b vbp}
     top     {out second en_b first psource}
 }
-set columns(sq_buf)    {in out en vbp vbn first en_b second}
+set columns(sq_buf)    {in out en vbp vbn first en_b second nsource}
 set ports(sq_buf)      {in out en vbp vbn}
 
 set channels(edge_xnor) {
@@ -121,8 +132,8 @@ set columns(edge_xnor) {din ddin osc_en done gate gate_b din_b ddin_b differ run
 set ports(edge_xnor)   {din ddin osc_en done gate gate_b}
 
 set channels(din_filter) {
-    bottom  {dinf second first node nsource}
-    middle  {din vbn en vbp node first second}
+    bottom  {{mns_2 mns_4} dinf second first node nsource}
+    middle  {{mns_1 mns_3 mns_5} din vbn en vbp node first second}
     top     {dinf second first node psource}
 }
 set columns(din_filter) {node din en vbp vbn first second dinf}
@@ -146,8 +157,8 @@ proc stub {layer width x y1 y2} {
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $end
 }
 
-proc place {def x y} {
-    getcell $def child 0 0 parent [snap $x] [snap $y]
+proc place {def x y {turn 0}} {
+    getcell $def $turn child 0 0 parent [snap $x] [snap $y]
 }
 
 # Kit cells are made once and reused; makecell returns to no edit cell, so
@@ -186,21 +197,54 @@ proc device_def {parent type w l} {
                 viasrc 0 viadrn 0 viagate 0]
 }
 
+# Magic turns a cell clockwise.
+proc turned {turn x y} {
+    switch -- $turn {
+        0   {return [list $x $y]}
+        90  {return [list $y [expr {-$x}]]}
+        270 {return [list [expr {-$y}] $x]}
+    }
+    error "turn $turn is not 0, 90 or 270"
+}
+
+# terminals and extent of a device after its turn, and its terminal that
+# faces the middle channel
+proc device_frame {def type turn} {
+    set shape [device_shape $def]
+    foreach terminal {D G S} {
+        dict set frame $terminal [turned $turn {*}[dict get $shape $terminal]]
+    }
+    lassign [dict get $shape bbox] x1 y1 x2 y2
+    lassign [turned $turn $x1 $y1] ax ay
+    lassign [turned $turn $x2 $y2] bx by
+    dict set frame bbox [list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] \
+                              [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]
+    if {$turn == 0} {
+        dict set frame facing G
+    } elseif {($turn == 90) == ($type eq "nmos")} {
+        dict set frame facing D
+    } else {
+        dict set frame facing S
+    }
+    return $frame
+}
+
 # ---------------------------------------------------------------- row heights
 # Row offsets come from the tallest device of all leaves, measured on the
-# generated cells before any leaf is drawn.
+# generated cells before any leaf is drawn. Each row is lined up on the
+# terminals that face the middle channel.
 cellname create scratch
 set reach(nmos_down) 0
 set reach(nmos_up)   0
 set reach(pmos_down) 0
 set reach(pmos_up)   0
 foreach cell {cs_stage sq_buf edge_xnor din_filter} {
-    foreach {name type w l drain gate source} $devices($cell) {
-        set shape [device_shape [device_def scratch $type $w $l]]
-        lassign [dict get $shape bbox] x1 y1 x2 y2
-        set gate_y [lindex [dict get $shape G] 1]
-        set reach(${type}_down) [expr {max($reach(${type}_down), $gate_y - $y1)}]
-        set reach(${type}_up)   [expr {max($reach(${type}_up), $y2 - $gate_y)}]
+    foreach {name type w l drain gate source turn} $devices($cell) {
+        set frame [device_frame [device_def scratch $type $w $l] $type $turn]
+        lassign [dict get $frame bbox] x1 y1 x2 y2
+        set face_y [lindex [dict get $frame [dict get $frame facing]] 1]
+        set reach(${type}_down) [expr {max($reach(${type}_down), $face_y - $y1)}]
+        set reach(${type}_up)   [expr {max($reach(${type}_up), $y2 - $face_y)}]
     }
 }
 
@@ -208,14 +252,14 @@ set track_y(bottom,0) [expr {$rail_height + $pitch}]
 for {set i 1} {$i < $tracks(bottom)} {incr i} {
     set track_y(bottom,$i) [expr {$track_y(bottom,0) + $i * $pitch}]
 }
-set nmos_gate_y [snap [expr {$track_y(bottom,[expr {$tracks(bottom) - 1}]) + $pitch + $reach(nmos_down)}]]
-set track_y(middle,0) [expr {$nmos_gate_y + $reach(nmos_up) + $pitch}]
+set nmos_face_y [snap [expr {$track_y(bottom,[expr {$tracks(bottom) - 1}]) + $pitch + $reach(nmos_down)}]]
+set track_y(middle,0) [expr {$nmos_face_y + $reach(nmos_up) + $pitch}]
 for {set i 1} {$i < $tracks(middle)} {incr i} {
     set track_y(middle,$i) [expr {$track_y(middle,0) + $i * $pitch}]
 }
 set middle_top [expr {$track_y(middle,[expr {$tracks(middle) - 1}])}]
-set pmos_gate_y [snap [expr {$middle_top + $pitch + $reach(pmos_down)}]]
-set track_y(top,0) [expr {$pmos_gate_y + $reach(pmos_up) + $pitch}]
+set pmos_face_y [snap [expr {$middle_top + $pitch + $reach(pmos_down)}]]
+set track_y(top,0) [expr {$pmos_face_y + $reach(pmos_up) + $pitch}]
 for {set i 1} {$i < $tracks(top)} {incr i} {
     set track_y(top,$i) [expr {$track_y(top,0) + $i * $pitch}]
 }
@@ -223,13 +267,14 @@ set vdd_bottom [expr {$track_y(top,[expr {$tracks(top) - 1}]) + $pitch}]
 set vdd_top    [expr {$vdd_bottom + $rail_height}]
 
 # ---------------------------------------------------------------- leaf cell
-# Devices stand in columns, PMOS gates facing down and NMOS gates facing up
-# into the middle channel. Metal1 stubs run from each terminal to its track
-# or rail, metal2 tracks run along the channels, metal3 columns join them.
+# Devices stand in columns, PMOS above and NMOS below the middle channel,
+# which takes every gate and the facing end of each turned finger. Metal1
+# stubs run from each terminal to its track or rail, metal2 tracks run along
+# the channels, metal3 columns join them.
 proc draw_leaf {cell {min_width 0}} {
     global devices channels columns ports tracks track_y pitch wire_width \
         column_pitch device_gap margin rail_height pin_bottom \
-        nmos_gate_y pmos_gate_y vdd_bottom vdd_top
+        nmos_face_y pmos_face_y vdd_bottom vdd_top
 
     cellname create $cell
     load $cell
@@ -246,31 +291,35 @@ proc draw_leaf {cell {min_width 0}} {
     # devices and stubs
     set x $margin
     set spans [dict create]
-    foreach {name type w l drain gate source} $devices($cell) {
+    foreach {name type w l drain gate source turn} $devices($cell) {
         set def   [device_def $cell $type $w $l]
-        set shape [device_shape $def]
+        set frame [device_frame $def $type $turn]
         load $cell
-        lassign [dict get $shape bbox] x1 y1 x2 y2
-        lassign [dict get $shape G] gate_x gate_y
+        lassign [dict get $frame bbox] x1 y1 x2 y2
+        set facing [dict get $frame facing]
+        set face_y [lindex [dict get $frame $facing] 1]
         set origin_x [snap [expr {$x - $x1}]]
         if {$type eq "nmos"} {
-            set origin_y [expr {$nmos_gate_y - $gate_y}]
+            set origin_y [expr {$nmos_face_y - $face_y}]
             set rail vss
             set side bottom
         } else {
-            set origin_y [expr {$pmos_gate_y - $gate_y}]
+            set origin_y [expr {$pmos_face_y - $face_y}]
             set rail vdd
             set side top
         }
-        place $def $origin_x $origin_y
+        place $def $origin_x $origin_y $turn
         identify $name
 
         foreach {terminal net} [list D $drain G $gate S $source] {
-            lassign [dict get $shape $terminal] tx ty
+            lassign [dict get $frame $terminal] tx ty
             set tx [snap [expr {$origin_x + $tx}]]
             set ty [snap [expr {$origin_y + $ty}]]
-            set channel [expr {$terminal eq "G" ? "middle" : $side}]
+            set channel [expr {$terminal in [list G $facing] ? "middle" : $side}]
             if {$net eq $rail} {
+                if {$channel eq "middle"} {
+                    error "$cell: $name has $rail on the side that faces the middle channel"
+                }
                 set end_y [expr {$rail eq "vss" ? $rail_height / 2.0 : ($vdd_bottom + $vdd_top) / 2.0}]
                 stub metal1 $wire_width $tx $ty $end_y
                 continue
@@ -301,6 +350,7 @@ proc draw_leaf {cell {min_width 0}} {
 
     # tracks
     set reach_y [dict create]
+    set taken [dict create]
     dict for {key xs} $spans {
         lassign $key channel net y
         if {[info exists column_x($net)]} {
@@ -308,8 +358,18 @@ proc draw_leaf {cell {min_width 0}} {
             via $cell metal2 metal3 $column_x($net) $y
             dict lappend reach_y $net $y
         }
-        set xs [lsort -real $xs]
-        wire metal2 $wire_width [lindex $xs 0] $y [lindex $xs end] $y
+        set xs    [lsort -real $xs]
+        set left  [lindex $xs 0]
+        set right [lindex $xs end]
+        if {[dict exists $taken $y]} {
+            foreach {other other_left other_right} [dict get $taken $y] {
+                if {$left < $other_right + $pitch && $other_left < $right + $pitch} {
+                    error "$cell: nets $net and $other overlap on one $channel track"
+                }
+            }
+        }
+        dict lappend taken $y $net $left $right
+        wire metal2 $wire_width $left $y $right $y
     }
     foreach net $columns($cell) {
         set ys [lsort -real [dict get $reach_y $net]]
@@ -328,7 +388,7 @@ proc draw_leaf {cell {min_width 0}} {
     rect metal1        0 $vdd_bottom $width $vdd_top
     rect nsubdiff      0.3 [expr {$vdd_bottom + 0.1}] [expr {$width - 0.3}] [expr {$vdd_top - 0.1}]
     rect nsubdiffcont  0.4 [expr {$vdd_bottom + 0.2}] [expr {$width - 0.4}] [expr {$vdd_top - 0.2}]
-    rect nwell         0 [expr {$pmos_gate_y - 0.6}] $width [expr {$vdd_top + 0.4}]
+    rect nwell         0 [expr {$pmos_face_y - 0.6}] $width [expr {$vdd_top + 0.4}]
     label_port vss metal1 0.3 [expr {$rail_height / 2.0}]
     label_port vdd metal1 0.3 [expr {($vdd_bottom + $vdd_top) / 2.0}]
 
@@ -395,8 +455,9 @@ wire metal5 1.0 $filter_strap_x [expr {$rail_height / 2.0}] $filter_strap_x \
 
 # ---------------------------------------------------------------- gated_core
 # One row: dummy, three ring stages, delay stage, dummy, the two squarers, the
-# XNOR and the din filter. Pins of the leaves drop on metal3 to metal4 tracks
-# under the row.
+# XNOR and the din filter. The delay stage shares the ring's row and dummies,
+# so it matches the ring stages. Pins of the leaves drop on metal3 to metal4
+# tracks under the row.
 set row {
     dummy_left   cs_stage   {in vss  out dummy_left   set_b vdd     clr vdd     vbp vdd  vbn vss}
     stage1       cs_stage   {in o3   out o1           set_b gate    clr vss     vbp vbp  vbn vbn}

@@ -29,7 +29,7 @@ The top-level ports of the barsync subcircuit are listed in the following table.
 | trim0 to trim5 | out | trimmed code, for test |
 | vdda, vddd, vss | supply | analog blocks, logic and boundary cells, ground |
 
-While enable is low every block is powered down, the reference path is open and the ring is held with clk low. After enable rises, cal_logic waits 100 µs for the bias, releases the ring and runs six successive-approximation steps, each of which counts clk_ref cycles over eight ring periods against a threshold of 318 (320 at Tck = Tb, less half an LSB). The gate of the ring stays high until done. In reception every din edge clears the ring for about Tck/6, so the first rising clk edge after it comes Tck/2 later, in the middle of the delayed bit on data.
+While enable is low every block is powered down, the reference path is open and the ring is held with clk low. After enable rises, cal_logic waits 100 µs for the bias, releases the ring and runs six successive-approximation steps, each of which counts clk_ref cycles over eight ring periods against a threshold of 317 (320 at Tck = Tb, less half the largest LSB). The gate of the ring stays high until done. In reception every din edge clears the ring for about Tck/6, so the first rising clk edge after it comes Tck/2 later, in the middle of the delayed bit on data.
 
 The sources are arranged as follows.
 
