@@ -1,6 +1,6 @@
 Barsync drift bench
 * ==============================================================================
-* drift.sp   ring period at code 28, run temperature and 27 C
+* drift.sp   ring period at code 26, run temperature and 27 C
 * ==============================================================================
 
 .include $ROOT/benches/fixtures.sp
@@ -10,12 +10,12 @@ vdda   vdda   0 {vdd}
 vbench vbench 0 {vdd}
 
 * ---------------------------------------------------------------- stimulus
-* Code 28, where the typical trimmed period lies, and the logic levels come
+* Code 26, where the typical trimmed period lies, and the logic levels come
 * through 1 kOhm. osc_en follows enable by 100 us, the start settling time of
 * the calibration logic.
 rt0     0      t0 1k
-rt1     0      t1 1k
-rt2     vbench t2 1k
+rt1     vbench t1 1k
+rt2     0      t2 1k
 rt3     vbench t3 1k
 rt4     vbench t4 1k
 rt5     0      t5 1k

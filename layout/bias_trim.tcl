@@ -33,7 +33,7 @@ set unit_w         0.5
 set unit_l         10
 set unit_levels    3
 set units {
-    MPREF  pref   42
+    MPREF  pref   36
     MBASE  vbn    50
     MU5    unit5  32
     MU4    unit4  16

@@ -119,17 +119,17 @@ and 7 % more at 85 C than at -40 C.
 That cancels the ring's own 8 % slowing
 at a fixed current over the same range.} 560 -380 0 0 0.18 0.18 {}
 T {PMOS unit array} 760 -1080 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -840 0 0 {name=MPREF3 l=10u w=21u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -840 0 0 {name=MPREF3 l=10u w=18u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -870 0 1 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 740 -840 0 0 {name=l54 lab=pref}
 C {devices/lab_pin.sym} 780 -810 0 1 {name=l55 lab=mpref_2}
 C {devices/lab_pin.sym} 780 -840 0 1 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -760 0 0 {name=MPREF2 l=10u w=21u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -760 0 0 {name=MPREF2 l=10u w=18u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -790 0 1 {name=l57 lab=mpref_2}
 C {devices/lab_pin.sym} 740 -760 0 0 {name=l58 lab=pref}
 C {devices/lab_pin.sym} 780 -730 0 1 {name=l59 lab=mpref_1}
 C {devices/lab_pin.sym} 780 -760 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -680 0 0 {name=MPREF1 l=10u w=21u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -680 0 0 {name=MPREF1 l=10u w=18u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -710 0 1 {name=l61 lab=mpref_1}
 C {devices/lab_pin.sym} 740 -680 0 0 {name=l62 lab=pref}
 C {devices/lab_pin.sym} 780 -650 0 1 {name=l63 lab=pref}
@@ -149,11 +149,11 @@ C {devices/lab_pin.sym} 980 -710 0 1 {name=l73 lab=mbase_1}
 C {devices/lab_pin.sym} 940 -680 0 0 {name=l74 lab=pref}
 C {devices/lab_pin.sym} 980 -650 0 1 {name=l75 lab=vbn}
 C {devices/lab_pin.sym} 980 -680 0 1 {name=l76 lab=vdd}
-T {50 units against the 42-unit diode put 105 nA into vbn
+T {50 units against the 36-unit diode put 122 nA into vbn
 at code 0 at tt. B is 50, because the period at a fixed
 code spans 1.9 times from ss at 1.08 V, -40 C, bcs to
 ff at 1.32 V, 85 C, wcs, and both must trim 6 codes inside.} 760 -1060 0 0 0.18 0.18 {}
-T {Unit 0.5u x 30u, three 10 um fingers in series, about 2.1 nA
+T {Unit 0.5u x 30u, three 10 um fingers in series, about 2.4 nA
 in moderate inversion. Weights are set by w and ng.} 1140 -1040 0 0 0.18 0.18 {}
 T {bit 0} 1160 -960 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -840 0 0 {name=MU03 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
