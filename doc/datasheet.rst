@@ -111,6 +111,55 @@ ends, so the longest run of equal bits is about (0.5 − ε)/α for a fast ring
 and 0.5 + (1/3 − ε)/α for a slow one, where α is the period error and ε the
 first-edge offset in Tb.
 
+4.3 Bias chain and trim
+-----------------------
+
+The 100 nA on iref enters a cascoded NMOS mirror whose copy carries about
+88 nA into the PMOS reference diode (36 units). The copy's source sits on
+about 100 kΩ of rppd, so its current rises by about 7 % from −40 to 85 °C
+and cancels the ring's own slowing at a fixed current. The base (50 units)
+and the six binary trim bits (1 to 32 units) mirror the reference diode
+into the vbn diode, and a copy of vbn at 0.8 of its width sets the vbp
+diode. Each diode is the same device as the starving device it feeds in
+every stage (ratio one), and every long device is a series stack of 10 µm
+fingers inside the kit's model range. The devices are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Current at tt, code 31
+   * - Reference mirror MREF, MCOPY
+     - four 8 × 10 µm NMOS in series each, cascoded
+     - 100 nA, 88 nA
+   * - Degeneration RDEG1, RDEG2
+     - rppd 0.5 × 100 µm each
+     - 88 nA
+   * - PMOS unit
+     - three 0.5 × 10 µm in series
+     - about 2.4 nA
+   * - vbn diode MVBN and each stage's MNS
+     - six 1 × 10 µm NMOS in series
+     - about 156 nA
+   * - vbp diode MVBP and each stage's MPS
+     - 8 × 8 µm PMOS
+     - about 127 nA
+   * - Steering switches
+     - one 0.15 × 0.13 µm NMOS each way for each bit
+     - 
+
+The oscillator current is I_u·(50 + code). A unit whose bit is low is
+steered to vss, so the reference diode sees the same load at every code. At
+a fixed code the stage copies hold their current within 2.4 to 4.0 %
+(MNS) and 0.7 to 1.8 % (MPS) from 0.3 V to VDD − 0.3 V of drain over the
+corners and temperature (make bias-op). The period at a fixed code spans
+1.9 times between ss at 1.08 V, −40 °C with bcs passives and ff at 1.32 V,
+85 °C with wcs passives, where the codes for Tb are lowest and highest, and
+the base is set so that both stay 4 codes inside the range over mismatch
+(Barsync design notes, section 1.25).
+
 5 Characteristics
 =================
 
@@ -581,12 +630,14 @@ run, because the flow's make lvs fails as installed.
 9 Layout
 ========
 
-gated_core (25,455 µm²) holds the three ring stages and the delay stage as
+gated_core (27,714 µm²) holds the three ring stages and the delay stage as
 four identical cs_stage cells in one row and one orientation with a dummy
 at each end, their cap_cmim plates in a matching row above, and the din
-filter, the two squarers and the XNOR at the end of the row. bias_trim
-(77,097 µm²) holds its 167 unit fingers in a common-centroid array of 13 by
-17 slots. Both are
+filter, the two squarers and the XNOR at the end of the row. The 10 µm
+fingers of the starving stacks stand on end, turned in turn so that each
+inner net joins two neighbours. bias_trim (37,846 µm²) holds its 149 units
+of three fingers each in a common-centroid array of three bands of 53
+slots, and the two rppd bars in the switch row. Both are
 drawn by Magic scripts with the kit's device generators, pass the kit's
 KLayout DRC deck and match their schematics in LVS (signoff/gated_core.toml,
 every CI run). Density and antenna rules are not run.
@@ -604,13 +655,12 @@ The following were not run, or not run on the current design.
   section 4) were made on the schematic, not on the extracted blocks.
 - The crossings (doc/crossings.rst) ran the short benches only, not the
   whole circuit.
-- The trim range does not yet cover the corners and mismatch together.
-  At fs, 1.08 V, -40 °C, bcs the code for Tb is 2.46 at nominal (Barsync
-  design notes, section 1.23). Over ten mismatch samples it is 3.1 with a
-  sigma of 6.8 codes there, and 56.5 with a sigma of 6.1 codes at ff,
-  1.32 V, 85 °C with wcs passives, so mean ± 3σ reaches -17.3 and 74.9
-  against the 4 and 59 that the margin allows (signoff run of
-  signoff/trim_range.toml at commit 09e3664, both rows in signoff/pending).
+- The trim DNL over mismatch was not measured. The worst-case period
+  error at the lowest code found adds up to 1.58 % with an estimated DNL
+  (Barsync design notes, section 1.25), and the period σ at code 0 over
+  ten samples is 1.54 % at ss and 1.97 % at ff, against the 0.8 % that the
+  architecture assumed. Both stand in signoff/pending, with the pref time
+  constant of 4.6 to 5.8 µs after a code step.
 - Jitter is an estimate from .noise of one starved stage, since ngspice has
   no periodic noise analysis and its devices are silent in transient.
 - The kit cells (buffers, the receiver flip-flop, the synthesised logic)

@@ -7,7 +7,7 @@ module cal_logic_tb;
     // -------------------------------------------------------------- constants
     localparam real REF_PERIOD   = 250.0;
     localparam real BIT_TIME     = 10000.0;
-    localparam real BASE         = 80.0;
+    localparam real BASE         = 50.0;
     localparam int  PERIODS      = 8;
     localparam int  THRESHOLD    = 317;
     localparam real COUNT_TIME   = REF_PERIOD / PERIODS;

@@ -38,7 +38,7 @@ The sources are arranged as follows.
 | xschem/ | leaf cells cs_stage, sq_buf, edge_xnor, din_filter, bias_trim |
 | spice/ | hand-written assembly: ring_osc, delay_block, edge_detector, gated_core, cal_logic (d_cosim), barsync |
 | rtl/ | cal_logic in SystemVerilog, its d_cosim wrapper, and in rtl/tb/ its Verilator testbench and Icarus reset test |
-| benches/ | ngspice testbenches cdr, cal, cal_data, drift, pdn, flop (the kit flip-flop alone, a test of the simulator settings), first_edge_core and din_pulse_core (the core alone), trim_sweep, trim_range (codes 0 and 63 of one mismatch sample), the model's block runs (model_ring, model_edges, model_noise), and their fixtures |
+| benches/ | ngspice testbenches cdr, cal, cal_data, drift, pdn, flop (the kit flip-flop alone, a test of the simulator settings), first_edge_core and din_pulse_core (the core alone), trim_sweep, trim_range (codes 0 and 63 of one mismatch sample), code_step (a 16-code trim step while the ring runs), bias_op (operating points and settling of the bias chain, outside CI), the model's block runs (model_ring, model_edges, model_noise), and their fixtures |
 | layout/ | gated_core and bias_trim, each drawn by one Magic script with the kit's device generators (first cuts) |
 | barsync/ | measurement code of the benches (Python) |
 | model/ | Python model of the CDR: period against code, supply and temperature, skew, first-edge offset, jitter estimate and long streams |
@@ -128,7 +128,8 @@ The other targets are listed in the following table.
 | make layout | draws gated_core and bias_trim into build/layout and makes bias_trim's merged extraction |
 | make core | draws both blocks, runs DRC, LVS and extraction, simulates the extracted gated_core with the core bench at tt, ss, ff and ten mismatch samples and with the din pulse bench at tt, ss and ff, and prints their rows (make core-png renders doc/gated_core_layout.png) |
 | make sweep | period against the trim code at tt, ss, ff and the crossing tt, 1.08 V, −40 °C; outside CI |
-| make crossings | trim range, core first edge and power-down at the nine crossings, and the code for Tb at every process at the two code extremes (1.08 V, −40 °C, bcs and 1.32 V, 85 °C, wcs), written to doc/crossings.rst; outside CI |
+| make crossings | trim range, core first edge and power-down at the nine crossings, and the code for Tb at every process at both supply ends, each at −40 and 85 °C (1.08 V with bcs and 1.32 V with wcs passives), written to doc/crossings.rst; outside CI |
+| make bias-op | operating points of bias_trim with one stage's starving devices as loads, and the settling of pref, vbn and vbp after 16-code steps, at tt, ss and ff over temperature; outside CI |
 | make model | fits the Python model at tt, ss and ff and runs the long streams; prints the fitted parameters, the predicted longest run and the stream errors |
 | make logic | the Verilator testbench and the Icarus reset test of cal_logic |
 | make flow | cal_logic through the stock OpenROAD flow in build/flow; prints route violations and the slow and fast slacks (make flow-png renders doc/cal_logic_layout.png) |
@@ -136,7 +137,7 @@ The other targets are listed in the following table.
 
 ## 4 Sign-off
 
-The project needs the `signoff` command of this machine. signoff/barsync.toml runs the whole-circuit benches at the corners of signoff/barsync.limits.toml, a copy of the locked limits, on the extractions of the drawn gated_core and bias_trim, and the command benches model (block runs and the Python model at each corner), logic (the Verilator testbench and the Icarus reset test of cal_logic) and flow (cal_logic through the stock OpenROAD flow), and judges every row. signoff/gated_core.toml checks DRC, LVS and extraction of both drawn blocks and runs the core alone (row first_edge_core of signoff/gated_core.limits.toml, a mismatch row of the project's own, and three rows of the project's own on din pulses of 50 to 300 ns inside runs of equal bits: no gate release, no bit lost and no real din edge missed). signoff/cal_data.toml holds the calibration under PRBS data on din, with two rows of the project's own at tt: the code found with data may differ by at most one from the quiet code, and the period error after that calibration is at most 1.5 %. It is a configuration of its own because signoff runs a configuration's benches in the order of its rows, locked rows first, so inside signoff/barsync.toml this longest run would start last. signoff/trim_range.toml runs the trim_range bench over ten mismatch samples where the code for Tb is lowest and highest over process (fs at 1.08 V, −40 °C with bcs passives and sf at 1.32 V, 85 °C with wcs passives, found by make crossings), and holds mean ± 3σ of that code at least 4 codes inside each end of the range. The five planted faults (tests/faults/) must each be caught: a half-width vbp copy in bias_trim by row first_edge_core, a misdrawn clear net in gated_core by its LVS, an edge detector that takes din past the din filter by row pulse_releases (all three in signoff/gated_core.toml), trim bit 3 of bias_trim with half its units by row model_match, and a period counter of cal_logic that starts at one by row logic_bench (both in signoff/barsync.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints, so the IP is not signed off while a row stands there.
+The project needs the `signoff` command of this machine. signoff/barsync.toml runs the whole-circuit benches at the corners of signoff/barsync.limits.toml, a copy of the locked limits, on the extractions of the drawn gated_core and bias_trim, and the command benches model (block runs and the Python model at each corner), logic (the Verilator testbench and the Icarus reset test of cal_logic) and flow (cal_logic through the stock OpenROAD flow), and judges every row. signoff/gated_core.toml checks DRC, LVS and extraction of both drawn blocks and runs the core alone (row first_edge_core of signoff/gated_core.limits.toml, a mismatch row of the project's own, and three rows of the project's own on din pulses of 50 to 300 ns inside runs of equal bits: no gate release, no bit lost and no real din edge missed). signoff/cal_data.toml holds the calibration under PRBS data on din, with two rows of the project's own at tt: the code found with data may differ by at most one from the quiet code, and the period error after that calibration is at most 1.5 %. It is a configuration of its own because signoff runs a configuration's benches in the order of its rows, locked rows first, so inside signoff/barsync.toml this longest run would start last. signoff/trim_range.toml runs the trim_range bench over ten mismatch samples where the code for Tb is lowest and highest over process, supply, temperature and passives (ss at 1.08 V, −40 °C with bcs passives and ff at 1.32 V, 85 °C with wcs passives, found by make crossings) and at the four corners that held the extremes of earlier bias chains, and holds mean ± 3σ of that code at least 4 codes inside each end of the range. signoff/barsync.toml also holds a row of the project's own on a 16-code trim step while the ring runs: the first counted window after the step against a repeated one, at most 0.1 % at tt, ss and ff. The five planted faults (tests/faults/) must each be caught: a vbp copy at 0.6 of its width in bias_trim by row first_edge_core, a misdrawn clear net in gated_core by its LVS, an edge detector that takes din past the din filter by row pulse_releases (all three in signoff/gated_core.toml), trim bit 3 of bias_trim with half its units by row model_match, and a period counter of cal_logic that starts at one by row logic_bench (both in signoff/barsync.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints, so the IP is not signed off while a row stands there.
 
 The benches run under Gear integration at reltol 1e-4, trtol 1 and chgtol 1e-15 with a 100 ns maximum step. The default chgtol lets a latch inside a kit cell flip in one step unseen, so the receiver flip-flop changed q with clk low (Barsync design notes, sections 1.10 and 1.11); the flop bench keeps the kit flip-flop alone as a test of those settings.
 
