@@ -139,22 +139,22 @@ following table.
      - 88 nA
    * - PMOS unit
      - three 0.5 × 10 µm in series
-     - about 2.4 nA
+     - about 2.2 nA
    * - vbn diode MVBN and each stage's MNS
      - six 1 × 10 µm NMOS in series
-     - about 156 nA
+     - about 182 nA
    * - vbp diode MVBP and each stage's MPS
      - 8 × 8 µm PMOS
-     - about 127 nA
+     - about 147 nA
    * - Steering switches
      - one 0.15 × 0.13 µm NMOS each way for each bit
      - 
 
 The oscillator current is I_u·(50 + code). A unit whose bit is low is
 steered to vss, so the reference diode sees the same load at every code. At
-a fixed code the stage copies hold their current within 2.4 to 4.0 %
-(MNS) and 0.7 to 1.8 % (MPS) from 0.3 V to VDD − 0.3 V of drain over the
-corners and temperature (make bias-op). The period at a fixed code spans
+a fixed code the stage copies hold their current within 2.4 to 4.9 %
+(MNS) and 0.8 to 1.8 % (MPS) from 0.3 V to VDD − 0.3 V of drain at tt, ss
+and ff from −40 to 85 °C and codes 0 to 63 (make bias-op). The period at a fixed code spans
 1.9 times between ss at 1.08 V, −40 °C with bcs passives and ff at 1.32 V,
 85 °C with wcs passives, where the codes for Tb are lowest and highest, and
 the base is set so that both stay 4 codes inside the range over mismatch

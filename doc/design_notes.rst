@@ -1386,10 +1386,17 @@ the old chain as drawn. The reference diode nref sits at 0.13 to 0.27 V over
 the corners, so the cascodes MCASR and MCASC keep their headroom at ss,
 1.08 V, -40 °C and stay.
 
+With the 36-unit diode of the design (make bias-op, commit e688395) the
+stage current at tt and code 31 is 182 nA (pull-down) and 147 nA (pull-up),
+the copies hold within 2.35 to 4.92 % (MNS) and 0.77 to 1.76 % (MPS) over
+the corners, temperatures and codes 0 to 63, vbn sits at 0.35 to 0.56 V and
+nref at 0.13 to 0.27 V.
+
 After a 16-code step (16 to 32 and back) vbn and vbp settle their first
-decade with time constants of 2.3 to 3.5 µs at tt, ss and ff over
-temperature, but the last part follows pref, whose time constant is 4.6 to
-5.8 µs, above the 3 µs of the architecture. The step moves pref by only
+decade with time constants of 2.2 to 3.3 µs at tt, ss and ff over
+temperature, but the last part follows pref, whose time constant is 4.75 to
+6.08 µs, above the 3 µs of the architecture (2.3 to 3.5 and 4.6 to 5.8 µs
+with the 42-unit diode). The step moves pref by only
 0.2 to 0.45 mV, so the first counted window after a 16-code step is within
 0.004 % of a repeated one at tt (code_step_settling, benches/code_step.sp,
 signoff sim on the schematic). The pref time constant stays in

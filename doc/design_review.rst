@@ -442,7 +442,7 @@ schematic netlists of commit b307c6c.
        ring at a fixed current follows VDD^1.5 to 1.7, because the window
        between the input devices' thresholds grows with the supply, and the
        current span is 1.9 rather than the plan's 1.67. The base fell to 50
-       units against a 42-unit reference diode, and the threshold to 317.
+       units against a 36-unit reference diode, and the threshold to 317.
      - signoff/trim_range.toml in every CI run (corners ss_low_cold and
        ff_high_hot added, none dropped), period_error and
        period_error_mismatch, and the budget at the worst code (design
@@ -482,7 +482,7 @@ schematic netlists of commit b307c6c.
        effects that the model does not vouch for.
      - major
      - Long channels are series stacks of 10 µm fingers: MREF and MCOPY
-       four 8/10 µm, each PMOS unit three 0.5/10 µm (42 units in pref, 50 in
+       four 8/10 µm, each PMOS unit three 0.5/10 µm (36 units in pref, 50 in
        the base, 63 in the six bits), MVBN and each stage's MNS six 1/10 µm,
        MMIRN six 0.8/10 µm. scripts/model_range.py finds no device outside
        the range in the netlists and benches.
@@ -508,9 +508,9 @@ schematic netlists of commit b307c6c.
        of about 30 µs, and the first counted window after the start wait
        reads 10 to 30 % slow.
      - major
-     - The units stay in moderate inversion at about 2.1 nA each. pref
-       still settles with a time constant of 4.6 to 5.8 µs at tt, ss and ff
-       over temperature, above the architecture's 3 µs, and stands in
+     - The units stay in moderate inversion at about 2.2 nA each. pref
+       still settles with a time constant of 4.75 to 6.08 µs at tt, ss and
+       ff over temperature, above the architecture's 3 µs, and stands in
        signoff/pending.
      - bias_settling in every CI run, and make bias-op by hand.
      - yes
@@ -520,9 +520,9 @@ schematic netlists of commit b307c6c.
        wait leaves the counted window about 1 % off, and no row covers a
        step.
      - major
-     - vbn and vbp settle their first decade within 2.3 to 3.5 µs of a
+     - vbn and vbp settle their first decade within 2.2 to 3.3 µs of a
        16-code step, and the rest follows pref (P2), which the step moves by
-       only 0.2 to 0.45 mV. Row code_step_settling (benches/code_step.sp,
+       less than 0.5 mV. Row code_step_settling (benches/code_step.sp,
        code 32 to 16, first counted window against a repeated one, at most
        0.1 %) is 0.004 % at tt (signoff sim on the schematic).
      - code_step_settling at tt, ss and ff and bias_settling in every CI

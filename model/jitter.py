@@ -46,13 +46,19 @@ def device_totals(log_text, stage="xstage"):
 
 
 def check_stage_noise(totals):
-    """Every starving and input device must make finite, nonzero noise."""
+    """Every starving and input device must make finite, nonzero noise.
+
+    A starving device drawn as a series stack reports each finger under its
+    name and position (xmns1 to xmns6), and every finger must report.
+    """
     for device in STAGE_DEVICES:
-        if device not in totals:
+        fingers = [name for name in totals if re.fullmatch(re.escape(device) + r"\d*", name)]
+        if not fingers:
             raise ModelError(f"no noise reported for {device} of the stage")
-        value = totals[device]
-        if not (math.isfinite(value) and value > 0):
-            raise ModelError(f"{device} of the stage makes no noise ({value!r})")
+        for name in fingers:
+            value = totals[name]
+            if not (math.isfinite(value) and value > 0):
+                raise ModelError(f"{name} of the stage makes no noise ({value!r})")
 
 
 def period_jitter(noise_rms, slews):

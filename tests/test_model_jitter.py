@@ -40,6 +40,17 @@ def test_garbled_spectrum_fails(frequency, density):
 
 
 # ---------------------------------------------------------------- device check
+STACKED = "".join(f"onoise_total_n.xstage.xmns{finger}.nsg13_lv_nmos_idid = 4e-05\n" for finger in range(1, 7))
+
+
+def test_stacked_starving_device_counts_every_finger():
+    log = LOG.replace("onoise_total_n.xstage.xmns.nsg13_lv_nmos_idid = 2.5e-04\n", STACKED)
+    jitter.check_stage_noise(jitter.device_totals(log))
+    with pytest.raises(ModelError):
+        jitter.check_stage_noise(jitter.device_totals(log.replace("xmns4.nsg13_lv_nmos_idid = 4e-05",
+                                                                   "xmns4.nsg13_lv_nmos_idid = 0.0")))
+
+
 def test_stage_devices_read_from_log():
     totals = jitter.device_totals(LOG)
     assert set(totals) == {"xmps", "xmpi", "xmni", "xmns"}
