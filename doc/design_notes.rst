@@ -2109,12 +2109,19 @@ the cut is not compact. The inner nets carry labels on their metal4 tracks,
 which keeps their schematic names (gate, for one) in the extraction.
 
 layout/bias_trim.tcl draws bias_trim in four rows: the NMOS reference,
-diodes, clamps and inverters; the steering switches, one finger each; the
-other PMOS devices; and the unit array. The array holds all 211 fingers of
-1 × 25 µm (70 of the reference diode, 78 of the base, 63 of the six bits) in
-13 rows of 17 slots, one orientation, placed point-symmetrically about the
-centre slot so that every device has its centroid there and the groups
-interleave along every row. It has no dummy fingers.
+diodes, clamps and inverters; the steering switches, one finger each, with
+the two rppd bars of the degeneration; the other PMOS devices; and the unit
+array. The first cuts held 211 fingers of 1 × 25 µm in 13 rows of 17 slots.
+The stacked chain (section 1.25) holds 149 units (36 of the reference
+diode, 50 of the base, 63 of the six bits), each three 0.5 × 10 µm fingers
+stood on end side by side and turned 90° and 270° in turn, in three bands of
+53 slots placed point-symmetrically about the centre slot, so every device
+has its centroid there at every stack level and the groups interleave along
+every band. Every finger of a level joins that level's shared inner net, so
+LVS sees the schematic's stacked devices. Each band has its own vdd rail,
+because a middle finger of a vertical stack would lie more than 20 µm from
+an n-well tie (LU.a). It has no dummy fingers. In gated_core the 10 µm
+fingers of the starving stacks stand on end in the same way.
 
 .. figure:: gated_core_layout.png
 
@@ -2146,7 +2153,12 @@ table.
 Density and antenna rules are not run. In bias_trim most of the wiring lies
 on the long metal2 tracks of the array rows, on pref, vbn and the unit
 drains, where it slows only the settling after enable (row bias_settling).
-The traps met while drawing are listed in the following table.
+With the stacked chain gated_core is 27,714 µm² (137 devices, 1,519 fF of
+wiring) and bias_trim 37,846 µm² (86 devices after the parallel fingers are
+merged, 5,561 fF), both with no DRC violation and matched in LVS (signoff
+run of signoff/gated_core.toml --only drc,lvs,pex, by hand, on the drawn
+blocks of commit cba0d9c with the 42-unit diode). The traps met while
+drawing are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -2168,6 +2180,19 @@ The traps met while drawing are listed in the following table.
    * - Wider devices widened cs_stage and left its out column beside the
        cap_cmim plate (section 1.16).
      - The plate is placed from the out column.
+   * - The rppd generator's end vias leave metal2 pads of 0.133 µm², under
+       M2.d's 0.144 µm².
+     - The resistors are drawn with vias 0, bar 0 and guard 0, and the
+       script wires their ends with its own stubs and vias.
+   * - The MASKHINTS_EXTBLOCK property, given its boxes as one list, writes
+       only the first box, so one rppd lost its EXTBlock layer.
+     - Each box is a separate word of the property, in microns.
+   * - The net between the two resistors came out unnamed, because the
+       series pair is merged in the match.
+     - Nets without a metal3 column carry a metal2 label.
+   * - Magic gives each rppd body a floating node of about 15 fF, so the
+       bars' capacitance does not reach rdeg or rdeg_1 in the extraction.
+     - Not mended. It moves no DC figure and no match.
 
 6 Calibration logic bench and reset test
 ========================================

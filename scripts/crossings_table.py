@@ -10,7 +10,7 @@ import pathlib
 import re
 import sys
 
-TARGET_US = 9.94
+TARGET_US = 9.906
 BASE = 50
 CODES = (0, 63)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -72,18 +72,24 @@ def code_for(periods):
     return (BASE + CODES[0]) * (slow / TARGET_US) ** (1 / k) - BASE
 
 
+CONDITIONS = {
+    "low_cold":  "1.08 V, -40 °C, bcs",
+    "low_hot":   "1.08 V, 85 °C, bcs",
+    "high_cold": "1.32 V, -40 °C, wcs",
+    "high_hot":  "1.32 V, 85 °C, wcs",
+}
+
 EXTREMES_HEADER = """
-The code for {target} µs at every process, at the two conditions where it is
-lowest and highest (1.08 V, -40 °C with bcs passives and 1.32 V, 85 °C with
-wcs passives), is given in the following table. The lowest and the highest
-code over process are marked, and the trim_range configuration runs there.
+The code for {target} µs at every process, at both supply ends, each at
+-40 and 85 °C, with the passives that shorten the period at 1.08 V and
+lengthen it at 1.32 V, is given in the following table. The lowest and the
+highest code over every process and condition are marked, and the
+trim_range configuration runs there.
 
 .. list-table::
    :header-rows: 1
 
    * - Process
-     - 1.08 V, -40 °C, bcs
-     - 1.32 V, 85 °C, wcs
 """
 
 
@@ -97,25 +103,29 @@ def sweep_periods(runs, corner):
 
 
 def extremes_table(runs, corners):
-    """Codes at the low and high condition of each process, the corners named <process>_low_cold and _high_hot."""
+    """Codes of each process at the conditions of CONDITIONS, the corners named <process>_<condition>."""
     codes = {}
     for corner in corners:
         process, _, condition = corner.partition("_")
-        if condition not in ("low_cold", "high_hot"):
-            raise SystemExit(f"{corner}: an extreme is named <process>_low_cold or <process>_high_hot")
+        if condition not in CONDITIONS:
+            raise SystemExit(f"{corner}: an extreme is named <process>_<condition>, "
+                             f"with a condition of {', '.join(CONDITIONS)}")
         codes[process, condition] = code_for(sweep_periods(runs, corner))
     processes = sorted({process for process, _ in codes})
+    conditions = [condition for condition in CONDITIONS if any(c == condition for _, c in codes)]
     for process in processes:
-        for condition in ("low_cold", "high_hot"):
+        for condition in conditions:
             if (process, condition) not in codes:
                 raise SystemExit(f"no run of {process}_{condition}")
-    lowest = min(processes, key=lambda p: codes[p, "low_cold"])
-    highest = max(processes, key=lambda p: codes[p, "high_hot"])
+    lowest = min(codes, key=codes.get)
+    highest = max(codes, key=codes.get)
     lines = [EXTREMES_HEADER.format(target=TARGET_US)]
+    lines += [f"     - {CONDITIONS[condition]}\n" for condition in conditions]
     for process in processes:
-        low = f"{codes[process, 'low_cold']:.2f}" + (" (lowest)" if process == lowest else "")
-        high = f"{codes[process, 'high_hot']:.2f}" + (" (highest)" if process == highest else "")
-        lines.append(f"   * - {process}\n     - {low}\n     - {high}\n")
+        lines.append(f"   * - {process}\n")
+        for condition in conditions:
+            mark = " (lowest)" if (process, condition) == lowest else " (highest)" if (process, condition) == highest else ""
+            lines.append(f"     - {codes[process, condition]:.2f}{mark}\n")
     return lines
 
 
