@@ -749,8 +749,8 @@ each trial code (about 10 % of a cdr run) and the receiver, which the cdr
 rows need. The settling wait is an architecture budget and was not changed
 here. The cdr figure stays in signoff/pending with its measured CPU.
 
-1.23 Period mismatch set by the bias chain (open)
--------------------------------------------------
+1.23 Period mismatch set by the bias chain
+------------------------------------------
 
 Failure: the trim range covers the corners and mismatch one at a time, not
 together (design review, finding M2). The code extremes over process are fs
@@ -1020,7 +1020,10 @@ operating point of the extracted core with enable low), which holds the full
 supply because the stage's set device pulls its output high while its input
 is high. The 8 × 16 µm device leaks more than the 2 × 4 µm one at the same
 W/L, as long devices of this PDK have the lower threshold. The row is a
-stretch row and gates nothing, and it stands in signoff/pending.
+stretch row and gates nothing, and it stood in signoff/pending.
+
+The stacked chain of section 1.25 replaced this chain, and the open items
+of this section are taken up there.
 
 1.24 Short pulses on din cleared the ring (open)
 ------------------------------------------------

@@ -137,7 +137,7 @@ The other targets are listed in the following table.
 
 ## 4 Sign-off
 
-The project needs the `signoff` command of this machine. signoff/barsync.toml runs the whole-circuit benches at the corners of signoff/barsync.limits.toml, a copy of the locked limits, on the extractions of the drawn gated_core and bias_trim, and the command benches model (block runs and the Python model at each corner), logic (the Verilator testbench and the Icarus reset test of cal_logic) and flow (cal_logic through the stock OpenROAD flow), and judges every row. signoff/gated_core.toml checks DRC, LVS and extraction of both drawn blocks and runs the core alone (row first_edge_core of signoff/gated_core.limits.toml, a mismatch row of the project's own, and three rows of the project's own on din pulses of 50 to 300 ns inside runs of equal bits: no gate release, no bit lost and no real din edge missed). signoff/cal_data.toml holds the calibration under PRBS data on din, with two rows of the project's own at tt: the code found with data may differ by at most one from the quiet code, and the period error after that calibration is at most 1.5 %. It is a configuration of its own because signoff runs a configuration's benches in the order of its rows, locked rows first, so inside signoff/barsync.toml this longest run would start last. signoff/trim_range.toml runs the trim_range bench over ten mismatch samples where the code for Tb is lowest and highest over process, supply, temperature and passives (ss at 1.08 V, −40 °C with bcs passives and ff at 1.32 V, 85 °C with wcs passives, found by make crossings) and at the four corners that held the extremes of earlier bias chains, and holds mean ± 3σ of that code at least 4 codes inside each end of the range. signoff/barsync.toml also holds a row of the project's own on a 16-code trim step while the ring runs: the first counted window after the step against a repeated one, at most 0.1 % at tt, ss and ff. The five planted faults (tests/faults/) must each be caught: a vbp copy at 0.6 of its width in bias_trim by row first_edge_core, a misdrawn clear net in gated_core by its LVS, an edge detector that takes din past the din filter by row pulse_releases (all three in signoff/gated_core.toml), trim bit 3 of bias_trim with half its units by row model_match, and a period counter of cal_logic that starts at one by row logic_bench (both in signoff/barsync.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints, so the IP is not signed off while a row stands there.
+The project needs the `signoff` command of this machine. signoff/barsync.toml runs the whole-circuit benches at the corners of signoff/barsync.limits.toml, a copy of the locked limits, on the extractions of the drawn gated_core and bias_trim, and the command benches model (block runs and the Python model at each corner), logic (the Verilator testbench and the Icarus reset test of cal_logic) and flow (cal_logic through the stock OpenROAD flow), and judges every row. signoff/gated_core.toml checks DRC, LVS and extraction of both drawn blocks and runs the core alone (row first_edge_core of signoff/gated_core.limits.toml, a mismatch row of the project's own, and three rows of the project's own on din pulses of 50 to 300 ns inside runs of equal bits: no gate release, no bit lost and no real din edge missed). signoff/cal_data.toml holds the calibration under PRBS data on din, with two rows of the project's own at tt: the code found with data may differ by at most one from the quiet code, and the period error after that calibration is at most 1.5 %. It is a configuration of its own because signoff runs a configuration's benches in the order of its rows, locked rows first, so inside signoff/barsync.toml this longest run would start last. signoff/trim_range.toml runs the trim_range bench over ten mismatch samples where the code for Tb is lowest and highest over process, supply, temperature and passives (ss at 1.08 V, −40 °C with bcs passives and ff at 1.32 V, 85 °C with wcs passives, found by runs of the ring at codes 0 and 63 of every process, by hand) and at the four corners that held the extremes of earlier bias chains, and holds mean ± 3σ of that code at least 4 codes inside each end of the range. signoff/barsync.toml also holds a row of the project's own on a 16-code trim step while the ring runs: the first counted window after the step against a repeated one, at most 0.1 % at tt, ss and ff. The five planted faults (tests/faults/) must each be caught: a vbp copy at 0.6 of its width in bias_trim by row first_edge_core, a misdrawn clear net in gated_core by its LVS, an edge detector that takes din past the din filter by row pulse_releases (all three in signoff/gated_core.toml), trim bit 3 of bias_trim with half its units by row model_match, and a period counter of cal_logic that starts at one by row logic_bench (both in signoff/barsync.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints, so the IP is not signed off while a row stands there.
 
 The benches run under Gear integration at reltol 1e-4, trtol 1 and chgtol 1e-15 with a 100 ns maximum step. The default chgtol lets a latch inside a kit cell flip in one step unseen, so the receiver flip-flop changed q with clk low (Barsync design notes, sections 1.10 and 1.11); the flop bench keeps the kit flip-flop alone as a test of those settings.
 
