@@ -13,7 +13,8 @@ vbench vbench 0 {vdd}
 * The second step of the search: code 32 from enable, then 16 at 200 us with
 * 2 ns edges through 1 kOhm, as the kit buffers of the logic drive the bits.
 * The first window after the step is counted from 16 us later, as the logic
-* counts it.
+* counts it. The repeated window from 440 us needs nine clock edges, up to
+* 220 us at ff, 1.32 V, 85 C, where code 16 runs near 17 us.
 rt0     0      t0 1k
 rt1     0      t1 1k
 rt2     0      t2 1k
@@ -41,7 +42,7 @@ xcore din enable osc_en done vbp vbn clk ddin vdda 0 gated_core
 xrx     clk ddin 0 receiver_pins
 xsense  clk_sense clk vbench 0 sg13g2_buf_1
 
-.tran 1u 560u 0 100n
+.tran 1u 660u 0 100n
 
 .control
 save v(clk)

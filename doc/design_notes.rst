@@ -1968,6 +1968,86 @@ following table.
 
 The first two rows are met and the crossed two are missed (section 1.23).
 
+2.6 CI run on commit 99d278e
+----------------------------
+
+.ci/run on a fresh clone of 99d278e (empty HOME, ../shared beside it, no
+other run of this work on the cores after its first ten minutes) took
+86 min 22 s and exited 2. A first start on 84f1e82 was stopped after 37 minutes, because
+with fourteen runs on the eight cores a cdr run gets about 0.45 of a core
+and would have passed the 60 minutes that its bench allowed; 99d278e only
+raises those wall-time limits (cdr 100, cal 75, model 40 and cal_data 110
+minutes).
+
+cdr found codes 26, 7 and 52 at tt, ss and ff, with period errors of 0.32,
+0.21 and 0.10 %, first edges of 3.38, 2.02 and 4.29 %, clk edges of 3.30,
+4.51 and 3.89 ns, ddin edges of 3.84, 4.65 and 4.54 ns, done 715, 670 and
+725 µs after enable and no bit error. Active power at tt was 1.28 µW. The
+ten cal samples found codes 25 to 27 with period errors of 0.006 to
+0.685 %. cal_data found code 26 quiet and under data, with a period error of 0.32 % after the calibration under data, in 39.5 minutes of CPU (budget 25). The drift at code 26 was 0.48 % (-40 °C) and 0.44 %
+(85 °C), and the power-down current 0.92 nA at tt and 42.1 nA at ff, 1.32 V,
+85 °C. The core bench gave first edges of 3.62, 1.81 and 4.16 % at tt, ss
+and ff and 2.07 to 4.57 % over ten samples at tt. The pulse bench counted
+one release at tt and at ss and none at ff, with no bit lost and no real
+edge missed. The model matched the transistors at the trimmed code and its stream with runs of 12 after a 10 °C drift lost no bit at any corner (rows model_match and stream_errors).
+
+The trim_range codes for Tb over ten samples are given in the following
+table. Every row is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean
+     - Sigma
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+   * - ss, 1.08 V, -40 °C, bcs
+     - 8.92
+     - 0.72
+     - 6.76
+     - 11.09
+   * - ff, 1.32 V, 85 °C, wcs
+     - 51.96
+     - 1.36
+     - 47.87
+     - 56.06
+   * - fs, 1.08 V, -40 °C, bcs
+     - 8.31
+     - 0.91
+     - 5.58
+     - 11.04
+   * - sf, 1.32 V, 85 °C, wcs
+     - 44.69
+     - 1.03
+     - 41.62
+     - 47.77
+   * - fs, 1.08 V, 85 °C, bcs
+     - 9.53
+     - 0.78
+     - 7.18
+     - 11.88
+   * - ff, 1.32 V, -40 °C, wcs
+     - 52.15
+     - 1.52
+     - 47.60
+     - 56.70
+
+fs at 1.08 V, -40 °C and ff at 1.32 V, -40 °C reach nearest the ends at
+3σ, because their σ is larger, although ss and ff at 85 °C have the more
+extreme means without mismatch. The CPU of each run was 30.7 to 32.3
+minutes for cdr, 15.4 to 20.1 for a cal sample (the first five shared the
+cores with more runs than the last five), 3.5 to 4.1 for the pulse bench,
+39.5 for cal_data and 0.70 to 1.18 for a trim_range run, all over the
+architecture's table except trim_range (signoff/pending, cdr_cpu).
+
+The one failure was the new row code_step_settling at ff. The code step
+bench ended at 560 µs, and at ff, 1.32 V, 85 °C code 16 runs near 17 µs, so
+fewer than nine clock edges followed 420 µs and the post gave no value. At
+tt and ss the first window after the step was within 0.029 and 0.020 % of a
+repeated one. The deck now runs to 660 µs with the repeated window from
+440 µs.
+
 3 Period against the trim code
 ==============================
 
