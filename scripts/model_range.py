@@ -8,21 +8,15 @@ L 0.13 to 10 um). Exits 1 when one is found, and 2 on a line it cannot read.
 """
 
 import argparse
-import re
+import pathlib
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from merge_parallel import value  # noqa: E402
 
 W_RANGE = (0.15e-6, 10e-6)
 L_RANGE = (0.13e-6, 10e-6)
 MODELS  = ("sg13_lv_nmos", "sg13_lv_pmos")
-SCALE   = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER  = re.compile(r"^([-+0-9.eE]+)([munpf]?)$", re.IGNORECASE)
-
-
-def value(text):
-    match = NUMBER.match(text)
-    if not match:
-        raise ValueError(f"not a number: {text}")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
 def logical_lines(text):
