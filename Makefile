@@ -145,6 +145,17 @@ crossings: all
 	    -j $(JOBS) --out $(BUILD)/crossings/blocks > $(BUILD)/crossings-blocks.log 2>&1
 	python3 scripts/crossings_table.py $(CROSSINGS) --extremes $(EXTREMES)
 
+# First clock edge against Tb/2 at the code that a search on the ring finds,
+# at tt, ss and ff at every supply and temperature end (Barsync design notes,
+# section 1.26).
+EDGE_CORNERS := tt ss ff ff_low $(filter tt_% ss_% ff_%,$(EXTREMES))
+
+.PHONY: first-edge
+first-edge: all
+	@set -o pipefail; \
+	signoff sim benches/crossings.toml trim_edge --corner $(subst $(space),$(comma),$(EDGE_CORNERS)) \
+	    -j $(JOBS) --out $(BUILD)/first_edge | grep '^trim_edge'
+
 check-condition:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make cal: unknown corner '$(CORNER)'; the corners are $(CORNERS)"; exit 2;; esac
@@ -244,14 +255,15 @@ pytest:
 
 # Every configuration runs at once, each printed when it ends. cal_data is
 # one run and gets one core, and trim_range's sixty short runs of one or two
-# CPU minutes each get two. The core's faults rerun their
-# rows one corner after another after its spec rows, so it gets three cores
-# to end well before the whole-circuit runs.
+# CPU minutes each get two, as do first_edge's four runs of about six. The
+# core's faults rerun their rows one corner after another after its spec
+# rows, so it gets three cores to end well before the whole-circuit runs.
 SIGNOFF_CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS     ?= $(shell nproc)
 JOBS_cal_data    := 1
 JOBS_gated_core  := 3
 JOBS_trim_range  := 2
+JOBS_first_edge  := 2
 run_config       = ( signoff run -j $(or $(JOBS_$(1)),$(SIGNOFF_JOBS)) $(2) > $(BUILD)/signoff-$(1).log 2>&1; \
                      echo $$? > $(BUILD)/signoff-$(1).status )
 

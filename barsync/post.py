@@ -224,24 +224,45 @@ def drift(args, vdd):
     return figures
 
 
-def core(args, vdd):
-    columns = waves.read_wrdata(args.data, needed=("time", "clk", "gate"))
+def releases_and_period(columns, vdd, release_at):
+    """Gate releases after release_at, and the ring's own period in the longest of them."""
     rises = edges(columns, "clk", vdd)
-    releases = [t for t in edges(columns, "gate", vdd) if t > args.release_at]
-    falls = [t for t in edges(columns, "gate", vdd, rising=False) if t > args.release_at]
+    releases = [t for t in edges(columns, "gate", vdd) if t > release_at]
+    falls = [t for t in edges(columns, "gate", vdd, rising=False) if t > release_at]
     if not releases:
         raise measure.MeasureError("the gate is never released by a din edge")
 
-    # the ring's own period, from the longest release with the first edge left out
+    # the first edge is left out
     spans = [(next((f for f in falls if f > r), columns["time"][-1]) - r, r) for r in releases]
     length, start = max(spans)
     inside = [t for t in rises if start < t < start + length][1:]
     period = measure.mean_period(inside, start, start + length)
+    return rises, releases, falls, period
 
+
+def core(args, vdd):
+    columns = waves.read_wrdata(args.data, needed=("time", "clk", "gate"))
+    rises, releases, falls, period = releases_and_period(columns, vdd, args.release_at)
     errors = measure.first_edge_errors_pct(releases, falls, rises, period)
     return {
         "first_edge_error_pct": measure.worst(errors, "gate release"),
         "period_us": period * 1e6,
+        "gate_releases": len(releases),
+    }
+
+
+def trim_edge(args, vdd):
+    """First edge against Tb/2 at the code that the bench's search found."""
+    columns = waves.read_wrdata(args.data, needed=TRIM_VECTORS + ("gate",))
+    rises, releases, falls, period = releases_and_period(columns, vdd, args.release_at)
+    against_bit = measure.first_edge_errors_pct(releases, falls, rises, BIT_TIME)
+    against_ring = measure.first_edge_errors_pct(releases, falls, rises, period)
+    return {
+        "trim_code": code_at_end(columns, vdd),
+        "period_us": period * 1e6,
+        "period_error_pct": measure.period_error_pct(period, BIT_TIME),
+        "first_edge_error_pct": measure.worst(against_bit, "gate release"),
+        "first_edge_ring_pct": measure.worst(against_ring, "gate release"),
         "gate_releases": len(releases),
     }
 
@@ -385,7 +406,7 @@ TRIM_VECTORS = ("time", "clk") + tuple(f"trim{bit}" for bit in range(measure.TRI
 CAL_VECTORS = TRIM_VECTORS + ("done", "gate")
 CDR_VECTORS = CAL_VECTORS + ("din", "data", "q", "i_vdda", "i_iref")
 BENCHES = {"cdr": cdr, "cal": cal, "cal_data": cal_data, "drift": drift, "settle": settle, "pdn": pdn, "flop": flop,
-           "core": core, "pulse": pulse, "trim_sweep": trim_sweep, "trim_range": trim_range}
+           "core": core, "trim_edge": trim_edge, "pulse": pulse, "trim_sweep": trim_sweep, "trim_range": trim_range}
 
 
 def main(argv=None):

@@ -257,6 +257,48 @@ def test_core_rejects_a_record_without_releases(tmp_path):
         core_figures(core_record(tmp_path / "core.dat", released=False))
 
 
+def trim_edge_record(path, period=9.8e-6, offsets=(0.0, 0.0, 0.0), code=26, trim=True):
+    """core_record with the trim pins held at the code."""
+    core_record(path, period=period, offsets=offsets)
+    with open(path) as handle:
+        header, *rows = handle.read().splitlines()
+    names = [f"trim{bit}" for bit in range(6)] if trim else []
+    levels = [f"{VDD * ((code >> bit) & 1):.6e}" for bit in range(6)] if trim else []
+    with open(path, "w") as handle:
+        handle.write(" ".join([header, *names]) + "\n")
+        for row in rows:
+            handle.write(" ".join([row, *levels]) + "\n")
+    return path
+
+
+def trim_edge_figures(path):
+    args = post.argparse.Namespace(data=str(path), release_at=150e-6)
+    return post.BENCHES["trim_edge"](args, VDD)
+
+
+def test_trim_edge_known_offset_against_bit_and_ring(tmp_path):
+    result = trim_edge_figures(trim_edge_record(tmp_path / "edge.dat", offsets=(0.3e-6, 0.0, 0.0)))
+    assert result["trim_code"] == 26
+    assert result["period_us"] == pytest.approx(9.8, rel=1e-4)
+    assert result["period_error_pct"] == pytest.approx(2.0, abs=0.01)
+    # 4.9 + 0.3 us after the release: 2 % of Tb from Tb/2, 3.06 % of the ring's own period
+    assert result["first_edge_error_pct"] == pytest.approx(2.0, abs=0.01)
+    assert result["first_edge_ring_pct"] == pytest.approx(0.3 / 9.8 * 100, abs=0.01)
+
+
+def test_trim_edge_picks_the_worst_release_in_either_order(tmp_path):
+    early = trim_edge_figures(trim_edge_record(tmp_path / "a.dat", period=10.2e-6, offsets=(-0.5e-6, 0.2e-6, 0.0)))
+    late = trim_edge_figures(trim_edge_record(tmp_path / "b.dat", period=10.2e-6, offsets=(0.2e-6, -0.5e-6, 0.0)))
+    # 5.1 - 0.5 us is 4 % of Tb early, 5.1 + 0.2 us 3 % late
+    assert early["first_edge_error_pct"] == pytest.approx(4.0, abs=0.01)
+    assert late["first_edge_error_pct"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_trim_edge_rejects_a_record_without_trim_levels(tmp_path):
+    with pytest.raises(post.waves.WaveError):
+        trim_edge_figures(trim_edge_record(tmp_path / "edge.dat", trim=False))
+
+
 def settle_record(path, early_period=10.1e-6, period=10e-6, stop=400e-6):
     """Ring released at 110 us, at early_period until 240 us and period after it."""
     clk, rise = Signal(0), RELEASE + 1e-6
