@@ -48,7 +48,7 @@ set devices(sq_buf) {
     MPL2  pmos  9     8     psource  vbp     vdd      0
     MNL   nmos  2     10    nsource  vbn     vss      90
     MPI   pmos  0.15  0.13  first    in      psource  0
-    MNI   nmos  0.15  0.39  first    in      nsource  0
+    MNI   nmos  0.15  3.5   first    in      nsource  0
     MPH   pmos  0.15  0.13  psource  en      vdd      0
     MNH   nmos  0.15  0.13  nsource  en_b    vss      0
     MNO   nmos  0.3   0.13  first    en_b    vss      0

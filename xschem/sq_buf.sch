@@ -20,21 +20,21 @@ C {devices/lab_pin.sym} 20 -290 0 1 {name=l1 sig_type=std_logic lab=psource}
 C {devices/lab_pin.sym} -20 -320 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -320 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {about 3.4 x I_osc, weaker than MNL, which leaves the switch point to the NMOS stack; three 9 um fingers at the vbp diode's length} 60 -335 0 0 0.2 0.2 {}
+T {about 3.4 x I_osc, weaker than MNL, which leaves the switch point to MNI; three 9 um fingers at the vbp diode's length} 60 -335 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -220 0 0 {name=MPI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=l5 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} -20 -220 0 0 {name=l6 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l7 sig_type=std_logic lab=psource}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {minimum PMOS, leaks little in power-down} 60 -235 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI l=0.39u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI l=3.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l11 sig_type=std_logic lab=nsource}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {three times minimum length puts the switch point near 0.5 V,} 60 -15 0 0 0.2 0.2 {}
-T {where the first clk edge after release lands at Tck/2} 60 5 0 0 0.2 0.2 {}
-T {One long device replaces a stack of three, whose inner nodes floated} 60 45 0 0 0.2 0.2 {}
+T {3.5 um sets the switch point where the squarer's delay balances stage 1's} 60 -15 0 0 0.2 0.2 {}
+T {faster first fall after a release, so the first clk edge lands near Tck/2 at every corner} 60 5 0 0 0.2 0.2 {}
+T {One long device, not a stack, because the inner nodes of a stack floated} 60 45 0 0 0.2 0.2 {}
 T {while the input was low and stopped transient runs.} 60 65 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNL l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l13 sig_type=std_logic lab=nsource}
