@@ -233,9 +233,9 @@ def write_signals(path, times, **signals):
     return path
 
 
-def core_figures(path):
+def core_figures(path, bench="core"):
     args = post.argparse.Namespace(data=str(path), release_at=150e-6)
-    return post.BENCHES["core"](args, VDD)
+    return post.BENCHES[bench](args, VDD)
 
 
 def test_core_known_offset(tmp_path):
@@ -272,8 +272,7 @@ def trim_edge_record(path, period=9.8e-6, offsets=(0.0, 0.0, 0.0), code=26, trim
 
 
 def trim_edge_figures(path):
-    args = post.argparse.Namespace(data=str(path), release_at=150e-6)
-    return post.BENCHES["trim_edge"](args, VDD)
+    return core_figures(path, bench="trim_edge")
 
 
 def test_trim_edge_known_offset_against_bit_and_ring(tmp_path):
