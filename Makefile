@@ -9,7 +9,7 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD      := build
 
 # ---------------------------------------------------------------- leaf cells
-CELLS      := cs_stage sq_buf edge_xnor din_filter bias_trim
+CELLS      := cs_stage sq_buf sq_clock edge_xnor din_filter bias_trim
 NETLISTS   := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 STIMULI    := $(BUILD)/cases/din_packet64.sp $(BUILD)/cases/din_calibration.sp $(BUILD)/cases/din_pulses.sp
@@ -39,7 +39,7 @@ $(BUILD)/xschem:
 
 # gated_core with every subcircuit below it, the schematic that its layout
 # is compared with
-CORE_PARTS := $(addprefix $(BUILD)/xschem/,cs_stage.spice sq_buf.spice edge_xnor.spice din_filter.spice) \
+CORE_PARTS := $(addprefix $(BUILD)/xschem/,cs_stage.spice sq_buf.spice sq_clock.spice edge_xnor.spice din_filter.spice) \
               $(addprefix spice/,ring_osc.sp delay_block.sp edge_detector.sp gated_core.sp)
 
 $(CORE_NETLIST): $(CORE_PARTS)

@@ -48,7 +48,7 @@ set devices(sq_buf) {
     MPL2  pmos  9     8     psource  vbp     vdd      0
     MNL   nmos  2     10    nsource  vbn     vss      90
     MPI   pmos  0.15  0.13  first    in      psource  0
-    MNI   nmos  0.15  3.5   first    in      nsource  0
+    MNI   nmos  0.15  0.39  first    in      nsource  0
     MPH   pmos  0.15  0.13  psource  en      vdd      0
     MNH   nmos  0.15  0.13  nsource  en_b    vss      0
     MNO   nmos  0.3   0.13  first    en_b    vss      0
@@ -59,6 +59,8 @@ set devices(sq_buf) {
     MPD   pmos  1.8   0.13  out      second  vdd      0
     MND   nmos  0.9   0.13  out      second  vss      0
 }
+# The clock squarer is sq_buf with a long MNI.
+set devices(sq_clock) [string map {"MNI   nmos  0.15  0.39" "MNI   nmos  0.15  3.5 "} $devices(sq_buf)]
 set devices(edge_xnor) {
     MP1   pmos  0.15  0.13  din_b    din     vdd      0
     MN1   nmos  0.15  0.13  din_b    din     vss      0
@@ -122,6 +124,10 @@ set channels(sq_buf) {
 }
 set columns(sq_buf)    {in out en vbp vbn first en_b second nsource}
 set ports(sq_buf)      {in out en vbp vbn}
+
+set channels(sq_clock) $channels(sq_buf)
+set columns(sq_clock)  $columns(sq_buf)
+set ports(sq_clock)    $ports(sq_buf)
 
 set channels(edge_xnor) {
     bottom  {gate gate_b run {stack2 stack4} {stack1 stack3} differ ddin_b din_b}
@@ -238,7 +244,7 @@ set reach(nmos_down) 0
 set reach(nmos_up)   0
 set reach(pmos_down) 0
 set reach(pmos_up)   0
-foreach cell {cs_stage sq_buf edge_xnor din_filter} {
+foreach cell {cs_stage sq_buf sq_clock edge_xnor din_filter} {
     foreach {name type w l drain gate source turn} $devices($cell) {
         set frame [device_frame [device_def scratch $type $w $l] $type $turn]
         lassign [dict get $frame bbox] x1 y1 x2 y2
@@ -426,6 +432,7 @@ wire metal5 1.0 $strap_x [expr {$rail_height / 2.0}] $strap_x [expr {$cap_y - $c
 
 # ---------------------------------------------------------------- squarer, XNOR
 lassign [draw_leaf sq_buf]    buffer_width buffer_columns
+lassign [draw_leaf sq_clock]  clock_width clock_columns
 lassign [draw_leaf edge_xnor] xnor_width xnor_columns
 
 # ---------------------------------------------------------------- din filter
@@ -465,7 +472,7 @@ set row {
     stage3       cs_stage   {in o2   out o3           set_b gate    clr vss     vbp vbp  vbn vbn}
     delay        cs_stage   {in dinf out delayed      set_b en      clr vss     vbp vbp  vbn vbn}
     dummy_right  cs_stage   {in vss  out dummy_right  set_b vdd     clr vdd     vbp vdd  vbn vss}
-    square_ring  sq_buf     {in o3   out clk          en gate       vbp vbp     vbn vbn}
+    square_ring  sq_clock   {in o3   out clk          en gate       vbp vbp     vbn vbn}
     square_delay sq_buf     {in delayed out ddin      en en         vbp vbp     vbn vbn}
     detect       edge_xnor  {din dinf ddin ddin       osc_en osc_en done done   gate gate  gate_b gate_b}
     filter       din_filter {din din  dinf dinf       en en         vbp vbp     vbn vbn}
@@ -478,10 +485,12 @@ set vdd_tie_x  -2.0
 
 set widths(cs_stage)   $stage_width
 set widths(sq_buf)     $buffer_width
+set widths(sq_clock)   $clock_width
 set widths(edge_xnor)  $xnor_width
 set widths(din_filter) $filter_width
 set pins(cs_stage)     $stage_columns
 set pins(sq_buf)       $buffer_columns
+set pins(sq_clock)     $clock_columns
 set pins(edge_xnor)    $xnor_columns
 set pins(din_filter)   $filter_columns
 
@@ -539,7 +548,7 @@ foreach net $core_nets {
 }
 
 # ---------------------------------------------------------------- output
-foreach cell {cs_stage sq_buf edge_xnor din_filter gated_core} {
+foreach cell {cs_stage sq_buf sq_clock edge_xnor din_filter gated_core} {
     load $cell
     select top cell
     gds write $build/$cell.gds

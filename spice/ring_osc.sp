@@ -14,6 +14,6 @@ Xstage2  o1  o2  vdd   gate_b  vbp vbn vdd vss  cs_stage
 Xstage3  o2  o3  gate  vss     vbp vbn vdd vss  cs_stage
 
 * clock output
-Xsquare  o3  clk  gate  vbp vbn vdd vss  sq_buf
+Xsquare  o3  clk  gate  vbp vbn vdd vss  sq_clock
 
 .ends ring_osc

@@ -27,14 +27,14 @@ C {devices/lab_pin.sym} -20 -220 0 0 {name=l6 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l7 sig_type=std_logic lab=psource}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {minimum PMOS, leaks little in power-down} 60 -235 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI l=3.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI l=0.39u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l11 sig_type=std_logic lab=nsource}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {3.5 um sets the switch point where the squarer's delay balances stage 1's} 60 -15 0 0 0.2 0.2 {}
-T {faster first fall after a release, so the first clk edge lands near Tck/2 at every corner} 60 5 0 0 0.2 0.2 {}
-T {One long device, not a stack, because the inner nodes of a stack floated} 60 45 0 0 0.2 0.2 {}
+T {three times minimum length; the gate holds vdd in power-down,} 60 -15 0 0 0.2 0.2 {}
+T {so a longer device would leak through its oxide} 60 5 0 0 0.2 0.2 {}
+T {One long device replaces a stack of three, whose inner nodes floated} 60 45 0 0 0.2 0.2 {}
 T {while the input was low and stopped transient runs.} 60 65 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNL l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l13 sig_type=std_logic lab=nsource}
