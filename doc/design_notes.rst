@@ -1474,6 +1474,134 @@ The cdr run at tt on the schematic found code 27 with a period error of
 and took 27.96 minutes of CPU with eleven other runs on the eight cores
 (signoff sim, commit 1993bca, 42-unit diode).
 
+1.26 First clock edge late at 1.08 V and at fs
+-----------------------------------------------
+
+Failure: after calibration at ff, 1.08 V, 85 °C the first rising clk edge
+after a release came 5.0 % of Tb after Tb/2, against the specification's
+5 %. The CI corners pair ff with 1.32 V, and the core bench of make
+crossings measures at code 32 against the ring's own period, so neither
+saw it. The trim_edge bench (benches/first_edge_trim.sp) searches the code
+on bias_trim and gated_core as cal_logic does, with a bit kept while eight
+periods exceed 317.5 reference cycles, and measures the first edge of ten
+releases against Tb/2 at that code. On the extracted blocks of commit
+bba0bb1 it read 5.01 % at ff, 1.08 V, 85 °C, bcs and 5.02 % at fs, 1.2 V,
+27 °C. The cdr bench at ff, 1.08 V, 85 °C, wcs read 4.75 % at code 30
+(signoff sim on the same commit), met by 0.25 % only.
+
+Cause: sq_buf's input NMOS (0.15 × 0.39 µm) switched where its current fell
+below the 3.4 I_osc of MPL, near its threshold. In a DC sweep at code 30
+the switch point was 0.20 of VDD at ff, 1.32 V, 85 °C, 0.24 at ff, 1.08 V,
+85 °C, 0.32 at tt and 0.43 at ss. While the ring runs, the squarer's delay
+from o3 at VDD/2 to clk shifts every edge alike, but after a release it adds
+in full to the first edge. On the schematic at code 30 it was 6.9 % of the
+period at ff, 1.08 V, 85 °C, 5.0 % at tt and 2.2 % at ss. The three stage
+delays after a release came 2.3 to 3.0 % of the period short of half a
+period at those corners, because stage 1's first fall starts with its input
+already at the rail, and at ss the pull-up delays, of which the first edge
+holds one, are the longer. So the first edge came 0.5 to 1.5 % late at ss,
+2.6 to 3.0 % at tt and 4.2 to 4.6 % at ff, 1.08 V (signoff sim of a probe
+deck on the schematic, commit bba0bb1).
+
+Fix: the ring is squared by sq_clock, which is sq_buf with MNI of
+0.15 × 3.5 µm. The weaker device holds the switch point higher, where the
+squarer's delay is about the share that the stage delays after a release
+fall short. MNI of 2, 3, 3.5 and 4 µm (the last with MPI at 0.15 × 2 µm)
+and a ratioed pair of 0.15 × 10 µm and 0.45 × 10 µm were compared on the
+schematic at ten conditions. The ratioed pair held the switch point at 0.39
+to 0.45 of VDD, but its 6 µm² of gate on o3 lengthened the period by 6 %,
+which the trim range cannot spare. 3.5 µm gave −1.4 to +1.5 % against the
+ring's own period at nine of them and lengthened it by 0.8 % at tt. The
+probe's operating point failed at sf for 2, 3.5 and 10 µm, so sf was judged
+on the extracted blocks below, where the trim_edge bench ran through.
+
+The first cut gave both squarers the long MNI (commit 0d3bfc0). The CI run
+of d852b1a, which holds it (section 2.7), met every row, but the squarers'
+inputs hold vdd in
+power-down, and the oxide current of the two longer gates raised the
+power-down current from 0.92 to 1.80 nA at tt and from 42.1 to 49.96 nA at
+ff, 1.32 V, 85 °C, 0.04 nA inside the stretch limit. A minimum NMOS that
+parted MNI from first in power-down, with a PMOS that held nsource at vdd,
+took the field off MNI's oxide but put the full supply across MNL, and the
+squarer then drew 14.7 nA alone at ff, 1.32 V, 85 °C against 13.3 nA with
+the oxide current (operating point of the cell alone), so it was dropped.
+Only the squarer on clk sets the first edge, so the ddin squarer keeps
+sq_buf's 0.39 µm MNI, and the data delay and the gate pulse are those of
+before. The extracted blocks then drew 1.36 nA at tt and 46.0 nA at ff in
+power-down (pdn bench, signoff sim, commit 36b1e08). gated_core is
+27,911 µm² (27,714 µm² before), with no DRC violation and matched in LVS.
+
+The trim_edge bench on the extracted blocks, before the change (commit
+bba0bb1) and with sq_clock (commit 36b1e08), gave the codes and first edges
+in the following table (signoff sim of benches/crossings.toml, by hand, one
+run a condition).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Code, first edge before (%)
+     - Code, first edge after (%)
+   * - tt, 1.2 V, 27 °C
+     - 26, 3.38
+     - 26, 1.27
+   * - ss, 1.08 V, −40 °C, bcs
+     - 7, 2.02
+     - 7, 2.15
+   * - ff, 1.32 V, 85 °C, wcs
+     - 52, 4.29
+     - 53, 0.26
+   * - ff, 1.08 V, 85 °C, wcs
+     - 30, 4.75
+     - 31, 0.43
+   * - ff, 1.08 V, 85 °C, bcs
+     - 16, 5.01
+     - 16, 1.66
+   * - ff, 1.08 V, −40 °C, bcs
+     - 13, 4.93
+     - 14, 2.66
+   * - ff, 1.32 V, −40 °C, wcs
+     - 52, 3.75
+     - 53, 1.60
+   * - tt, 1.08 V, −40 °C, bcs
+     - 9, 3.54
+     - 9, 2.47
+   * - tt, 1.08 V, 85 °C, bcs
+     - 10, 4.12
+     - 10, 1.18
+   * - tt, 1.32 V, −40 °C, wcs
+     - 46, 3.05
+     - 47, 1.08
+   * - tt, 1.32 V, 85 °C, wcs
+     - 45, 3.15
+     - 45, 0.62
+   * - ss, 1.08 V, 85 °C, bcs
+     - 5, 3.73
+     - 6, 0.69
+   * - ss, 1.32 V, −40 °C, wcs
+     - 41, 1.87
+     - 41, 0.69
+   * - ss, 1.32 V, 85 °C, wcs
+     - 38, 3.09
+     - 39, 1.42
+   * - sf, 1.2 V, 27 °C
+     - 26, 2.53
+     - 27, 1.12
+   * - fs, 1.2 V, 27 °C
+     - 25, 5.02
+     - 26, 2.00
+
+The worst is now 2.66 % at ff, 1.08 V, −40 °C, bcs, where the period at the
+code found is 0.07 % from Tb. The core bench on the extracted core gave
+0.80, 1.62 and 0.73 % at tt, ss and ff (3.62, 1.81 and 4.16 % in the CI run
+of 99d278e), and the pulse bench the same one release at tt and at ss and
+none at ff, with no bit lost (signoff sim of signoff/gated_core.toml,
+commit 36b1e08, without mismatch samples). The cdr row
+first_edge_low_supply and signoff/first_edge.toml, which holds the four
+crossings that came within 1 % of the limit, keep the case in every CI run.
+make first-edge runs the bench at all sixteen supply, temperature and
+process ends of tt, ss and ff.
+
 2 Calibration codes and CPU time
 ================================
 
@@ -2047,6 +2175,47 @@ fewer than nine clock edges followed 420 µs and the post gave no value. At
 tt and ss the first window after the step was within 0.029 and 0.020 % of a
 repeated one. The deck now runs to 660 µs with the repeated window from
 440 µs.
+
+2.7 CI runs on commits d852b1a and 36b1e08
+------------------------------------------
+
+.ci/run on a fresh clone of d852b1a (empty HOME, ../shared beside it),
+which holds the long MNI in both squarers, took 91 min 56 s and exited 0,
+with every configuration signed off except signoff/gated_core.toml, open
+on its listed pulse rows. The cdr run at ff, 1.08 V started last, because
+its row stood after the other rows of the project's own, and it is now the
+first of them. Its power-down current of 1.80 nA at tt and 49.96 nA at ff
+led to the clock squarer of section 1.26.
+
+.ci/run on a fresh clone of 36b1e08 took 80 min 12 s and exited 0. cdr
+found codes 26, 7 and 53 at tt, ss and ff and 31 at ff, 1.08 V, with
+period errors of 0.59, 0.83, 0.04 and 0.61 %, first edges of 1.26, 2.16,
+0.26 and 0.43 %, clk edges of 3.68, 4.85, 4.07 and 4.58 ns, ddin edges of
+3.86, 4.66, 4.52 and 4.80 ns, done 720, 674, 730 and 746 µs after enable
+and no bit error. Active power at tt was 1.28 µW. The ten cal samples
+found codes 25 to 28 with period errors of 0.06 to 0.86 %, and cal_data
+found code 26 quiet and 27 under data, with a period error of 0.82 %. The
+drift at code 26 was 0.35 % (-40 °C) and 0.55 % (85 °C), and the
+power-down current 1.36 nA at tt and 46.0 nA at ff, 1.32 V, 85 °C. The core
+bench gave first edges of 0.80, 1.62 and 0.73 % at tt, ss and ff and 0.51
+to 1.60 % over ten samples at tt, and the trim_edge rows 1.18 to 2.66 %.
+The planted vbp copy fault was caught at ss only, with 5.28 % against the
+5 % of first_edge_core, where the CI run of 99d278e had caught it at ff
+with a ring that gave no edge. The model matched the transistors within
+0.64 % and lost no bit in its streams. The CPU of a cdr run was 23.8 to
+24.9 minutes, of a cal sample 14.1 to 14.6, of cal_data 32.2 and of a
+trim_edge run 4.8 to 5.6.
+
+The trim_range codes for Tb moved up by about one code at the high end,
+because MNI of sq_clock adds its gate to o3. Over ten samples, mean + 3σ
+was 57.67 at ff, 1.32 V, 85 °C and 57.70 at ff, 1.32 V, -40 °C (56.06 and
+56.70 in the CI run of 99d278e), and mean - 3σ 6.55 at ss and 6.03 at fs,
+1.08 V, -40 °C. The period σ at code 0 read 1.69 % at ss and 2.18 % at ff
+(1.54 and 1.97 % before). The new cell changed the order of the mismatch
+draws, so the ten samples are not the same parts as before. Over thirty
+samples at ff, 1.32 V, 85 °C the σ was 1.92 % with sq_clock and 1.90 % on
+commit bba0bb1, and the code σ 1.51 and 1.45 codes (signoff sim of
+signoff/trim_range.toml with 30 samples, by hand).
 
 3 Period against the trim code
 ==============================

@@ -404,9 +404,9 @@ model range and a degenerated reference copy. Findings O3, O7 and O9 of the
 review of the resized bias chain (the din filter, CI time and the gate net)
 are left to later work.
 
-Findings O1 to O8 come from the review of the resized bias chain and P1 to P6
-from the review of the changed plan, and they are listed in the following
-table. Figures from signoff sim on the schematic are single runs on the
+Findings O1 to O8 come from the review of the resized bias chain, P1 to P6
+from the review of the changed plan and Q1 from a whole-circuit run at a
+crossing of the rebuilt chain, and they are listed in the following table. Figures from signoff sim on the schematic are single runs on the
 schematic netlists of commit b307c6c.
 
 .. list-table::
@@ -559,4 +559,11 @@ schematic netlists of commit b307c6c.
      - The cascodes MCASR and MCASC are kept, because nref sits at 0.13 to
        0.27 V and leaves the cascode its headroom at ss, 1.08 V, -40 °C.
      - make bias-op by hand, and bias_settling at ss in every CI run.
+     - yes
+   * - Q1
+     - At ff, 1.08 V, 85 °C the first clk edge came 5.0 % of Tb late, since
+       the squarer's switch point followed the NMOS threshold.
+     - minor
+     - The ring has its own squarer, sq_clock, with MNI of 0.15 × 3.5 µm.
+     - first_edge_low_supply and signoff/first_edge.toml in every CI run.
      - yes
