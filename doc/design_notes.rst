@@ -2176,8 +2176,8 @@ tt and ss the first window after the step was within 0.029 and 0.020 % of a
 repeated one. The deck now runs to 660 µs with the repeated window from
 440 µs.
 
-2.7 CI runs on commits d852b1a and 36b1e08
-------------------------------------------
+2.7 CI runs on commits d852b1a, 36b1e08 and 962bc1e
+----------------------------------------------------
 
 .ci/run on a fresh clone of d852b1a (empty HOME, ../shared beside it),
 which holds the long MNI in both squarers, took 91 min 56 s and exited 0,
@@ -2216,6 +2216,13 @@ draws, so the ten samples are not the same parts as before. Over thirty
 samples at ff, 1.32 V, 85 °C the σ was 1.92 % with sq_clock and 1.90 % on
 commit bba0bb1, and the code σ 1.51 and 1.45 codes (signoff sim of
 signoff/trim_range.toml with 30 samples, by hand).
+
+.ci/run on a fresh clone of 962bc1e, which changes the documents alone
+after 36b1e08, took 92 min 31 s and exited 0 with the same verdicts. Every
+figure of the results tables was the same to the digit. The CPU of a run
+was higher on this host: 20.4 to 34.5 minutes for a cdr run, 15.5 to 22.1
+for a cal sample, 40.3 for cal_data, 3.6 to 4.1 for a pulse run and 7.5 to
+8.5 for a trim_edge run.
 
 3 Period against the trim code
 ==============================
