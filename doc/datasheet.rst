@@ -71,7 +71,9 @@ The ports of the barsync subcircuit are listed in the following table.
      - recovered clock, rising in the middle of each bit
    * - data
      - out
-     - din delayed by τd ≈ Tck/6, sampled on the rising edge of clk
+     - din delayed through the din filter and one starved stage (ddin),
+       2.49 µs after a rising and 2.52 µs after a falling din at tt
+       (section 7), sampled on the rising edge of clk
    * - done
      - out
      - calibration complete, trim held until enable falls
@@ -97,7 +99,10 @@ A count above 317 (320 at Tck = Tb, less half the largest LSB) means the ring is
 slow, so the trial bit is kept. The oscillator current is
 I_u·(50 + code), so a higher code gives a shorter period. Done rises after
 the sixth decision, between 0.69 and 0.72 ms after enable in the runs of
-section 5.
+section 5. The trim is set for the supply and temperature at enable. The
+period at the held code follows vdda (aV in section 7), so vdda must be held
+at its value at enable while data is received, and enable is toggled to
+calibrate again after a change of supply.
 
 4.2 Reception
 -------------
@@ -158,11 +163,15 @@ The oscillator current is I_u·(50 + code). A unit whose bit is low is
 steered to vss, so the reference diode sees the same load at every code. At
 a fixed code the stage copies hold their current within 2.4 to 4.9 %
 (MNS) and 0.8 to 1.8 % (MPS) from 0.3 V to VDD − 0.3 V of drain at tt, ss
-and ff from −40 to 85 °C and codes 0 to 63 (make bias-op). The period at a fixed code spans
-1.9 times between ss at 1.08 V, −40 °C with bcs passives and ff at 1.32 V,
-85 °C with wcs passives, where the codes for Tb are lowest and highest, and
-the base is set so that both stay 4 codes inside the range over mismatch
-(Barsync design notes, section 1.25).
+and ff from −40 to 85 °C and codes 0 to 63 (make bias-op). The code
+extremes were searched with the ring at codes 0 and 63 of every process at
+1.08 V, −40 °C with bcs passives and at 1.32 V, 85 °C with wcs passives, by
+hand. Among those conditions the period at a fixed code spans 1.9 times
+between ss at 1.08 V, −40 °C and ff at 1.32 V, 85 °C, where the codes for Tb
+are lowest and highest, and the base is set so that both stay 4 codes inside
+the range over mismatch (Barsync design notes, section 1.25). ss at 1.08 V,
+85 °C with bcs passives was not searched and is not a corner of the
+trim_range configuration, so its margin over mismatch is not measured.
 
 5 Characteristics
 =================
@@ -665,12 +674,17 @@ the model bench itself. The period at trim code c, supply V and temperature
 
 The bench finds the trimmed code by the calibration's own search on the
 transistors, and row model_match compares the model's period there with the
-transistors', with that run held out of the fit. The first-edge offset ε
-and the data delay τd are taken after rising and falling din edges. The
-jitter is an estimate from .noise of one starved stage, because ngspice has
-no periodic noise analysis. The figures of make model are given in the
-following table. Every figure in it is a model figure, except the trim code
-and the transistor period, which come from the block runs.
+transistors', with that run held out of the fit. The delay from din to ddin
+(through the din filter and one starved stage) and the first-edge offset ε
+(the first rising clk edge after a release against Tck/2, in Tb) are taken
+after two rising and two falling din edges. The jitter is an estimate from
+.noise of one starved stage, because ngspice has no periodic noise analysis.
+The figures of the model bench in the CI run of commit 962bc1e (signoff
+configuration barsync, on a fresh clone) are given in the following table,
+at the three corners of the locked limits: tt at 1.2 V, 27 °C, ss at 1.08 V,
+−40 °C and ff at 1.32 V, 85 °C. Every figure in it is a model figure, except
+the trim code, the transistor period, the delays and the offsets, which come
+from the block runs.
 
 .. list-table::
    :header-rows: 1
@@ -680,57 +694,63 @@ and the transistor period, which come from the block runs.
      - ss
      - ff
    * - trim code
-     - 22
-     - 6
-     - 56
+     - 26
+     - 7
+     - 53
    * - T32, k
-     - 9.154 µs, 0.975
-     - 7.770 µs, 0.957
-     - 12.228 µs, 1.032
+     - 9.257 µs, 1.079
+     - 7.167 µs, 0.923
+     - 12.816 µs, 1.087
    * - aV, aT
-     - 82.2 %/V, 195 ppm/°C
-     - 38.4 %/V, −860 ppm/°C
-     - 66.5 %/V, 2577 ppm/°C
+     - 121.7 %/V, 50 ppm/°C
+     - −88.5 %/V, −975 ppm/°C
+     - 98.3 %/V, 178 ppm/°C
    * - period at the trimmed code, model and transistors
-     - 10.0445, 10.0437 µs
-     - 10.0568, 10.0576 µs
-     - 9.9739, 9.9797 µs
+     - 10.0471, 10.0594 µs
+     - 10.0242, 10.0883 µs
+     - 10.0025, 10.0031 µs
    * - model_match (at most 1 %)
-     - 0.008 %
-     - 0.007 %
-     - 0.059 %
-   * - τd after rising and falling din
-     - 1.884, 1.053 µs
-     - 1.672, 1.704 µs
-     - 2.009, 0.620 µs
+     - 0.123 %
+     - 0.636 %
+     - 0.006 %
+   * - din to ddin after rising and falling din
+     - 2.486, 2.517 µs
+     - 2.580, 3.404 µs
+     - 2.417, 1.854 µs
    * - ε after rising and falling din
-     - 2.47, 2.55 %
-     - 0.37, 0.41 %
-     - 3.50, 3.56 %
+     - 0.15, 0.97 %
+     - 0.70, 1.73 %
+     - −0.04, 0.23 %
    * - period jitter (estimate)
-     - 45.4 ns
-     - 17.3 ns
-     - 34.9 ns
+     - 17.1 ns
+     - 18.7 ns
+     - 14.3 ns
    * - 10 °C drift after calibration: temperature, α
-     - 37 °C, +0.64 %
-     - −30 °C, −0.30 %
-     - 75 °C, −2.83 %
+     - 37 °C, +0.52 %
+     - −30 °C, −0.74 %
+     - 75 °C, −0.15 %
    * - longest run, bit-level model and formula
-     - 35, 48.5
-     - 160, 166.9
-     - 19, 16.4
+     - 43, 62.6
+     - 66, 65.6
+     - 298, 326.4
    * - stream_errors, 100,000 bits with runs of 12 (stretch)
      - 0
      - 0
      - 0
 
 The formula is (0.5 − ε)/α for a fast ring and 0.5 + (1/3 − ε)/α for a slow
-one. The stream is received after the drift that stays inside the
-temperature range. The drift out of the range, to −50 °C at ss and to 95 °C
-at ff, is printed apart: it gives no error at ss and 376 bit errors at ff,
-where aT makes the ring 2.3 % slow. The packet of the cdr bench, whose
-longest run is 8, is received without error at every corner on the
-transistors (section 5).
+one. α is the period error at the drifted temperature, the calibration's own
+error included. Of the two drifts of 10 °C that stay inside the
+temperature range the worse is given, by bit errors and then by the shorter
+longest run (at tt, 17 °C gives +0.42 % and a longest run of 52). The
+longest run is the longest that is received without error after a rising
+and a falling edge. The drift out of the range, to −50 °C at ss and to
+95 °C at ff, is printed apart: at ss α is +1.22 %, the stream has 227 bit
+errors and the longest run is 12, and at ff α is +0.20 % and the stream has
+none. aV is the period's change per volt of
+vdda at code 32, which is why the supply is held after calibration
+(section 4.1). The packet of the cdr bench, whose longest run is 8, is
+received without error at every corner on the transistors (section 5).
 
 8 Calibration logic
 ===================
@@ -787,7 +807,8 @@ The following were not run, or not run on the current design.
   file holds the crossings of the chain before it. The code extremes of
   the stacked chain were found with the ring at codes 0 and 63 of every
   process at 1.08 V, -40 °C, bcs and 1.32 V, 85 °C, wcs, by hand, and the
-  trim_range configuration holds six corners.
+  trim_range configuration holds six corners. ss at 1.08 V, 85 °C, bcs was
+  not searched, and its margin over mismatch is not measured.
 - The first edge at the code that a search on the ring finds was run on
   the extracted blocks at tt, ss and ff at every supply and temperature end
   and at sf and fs at 1.2 V, 27 °C (signoff sim, by hand, commit 36b1e08,
@@ -796,9 +817,10 @@ The following were not run, or not run on the current design.
 - The trim DNL over mismatch was not measured. The worst-case period
   error at the lowest code found adds up to 1.58 % with an estimated DNL
   (Barsync design notes, section 1.25), and the period σ at code 0 over
-  ten samples is 1.54 % at ss and 1.97 % at ff, against the 0.8 % that the
-  architecture assumed. Both stand in signoff/pending, with the pref time
-  constant of 4.6 to 5.8 µs after a code step.
+  ten samples is 1.69 % at ss and 2.18 % at ff (CI runs of 36b1e08 and
+  962bc1e), against the 0.8 % that the architecture assumed. Both stand in
+  signoff/pending, with the pref time constant of 4.75 to 6.08 µs after a
+  code step (make bias-op, commit e688395).
 - Jitter is an estimate from .noise of one starved stage, since ngspice has
   no periodic noise analysis and its devices are silent in transient.
 - The kit cells (buffers, the receiver flip-flop, the synthesised logic)

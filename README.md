@@ -24,12 +24,12 @@ The top-level ports of the barsync subcircuit are listed in the following table.
 | clk_ref | in | 4 MHz calibration reference, needed only until done |
 | iref | in | 100 nA reference current, drawn only while enable is high |
 | clk | out | recovered clock, rising in the middle of each bit |
-| data | out | din delayed by one stage (ddin), sampled on the rising edge of clk |
+| data | out | din delayed through the din filter and one starved stage (ddin), 2.49 µs after a rising and 2.52 µs after a falling din at tt (model bench, CI run of 962bc1e), sampled on the rising edge of clk |
 | done | out | calibration complete, trim held |
 | trim0 to trim5 | out | trimmed code, for test |
 | vdda, vddd, vss | supply | analog blocks, logic and boundary cells, ground |
 
-While enable is low every block is powered down, the reference path is open and the ring is held with clk low. After enable rises, cal_logic waits 100 µs for the bias, releases the ring and runs six successive-approximation steps, each of which counts clk_ref cycles over eight ring periods against a threshold of 317 (320 at Tck = Tb, less half the largest LSB). The gate of the ring stays high until done. In reception every din edge clears the ring for about Tck/6, so the first rising clk edge after it comes Tck/2 later, in the middle of the delayed bit on data.
+While enable is low every block is powered down, the reference path is open and the ring is held with clk low. After enable rises, cal_logic waits 100 µs for the bias, releases the ring and runs six successive-approximation steps, each of which counts clk_ref cycles over eight ring periods against a threshold of 317 (320 at Tck = Tb, less half the largest LSB). The gate of the ring stays high until done. The trim is set for the supply and temperature at enable. The period at the held code follows vdda, so vdda must be held at its value at enable while data is received, and enable is toggled to calibrate again after a change of supply. In reception every din edge clears the ring for about Tck/6, so the first rising clk edge after it comes Tck/2 later, in the middle of the delayed bit on data.
 
 The sources are arranged as follows.
 
@@ -160,7 +160,7 @@ The other targets are listed in the following table.
 
 ## 4 Sign-off
 
-The project needs the `signoff` command of this machine. signoff/barsync.toml runs the whole-circuit benches at the corners of signoff/barsync.limits.toml, a copy of the locked limits, on the extractions of the drawn gated_core and bias_trim, and the command benches model (block runs and the Python model at each corner), logic (the Verilator testbench and the Icarus reset test of cal_logic) and flow (cal_logic through the stock OpenROAD flow), and judges every row. signoff/gated_core.toml checks DRC, LVS and extraction of both drawn blocks and runs the core alone (row first_edge_core of signoff/gated_core.limits.toml, a mismatch row of the project's own, and three rows of the project's own on din pulses of 50 to 300 ns inside runs of equal bits: no gate release, no bit lost and no real din edge missed). signoff/cal_data.toml holds the calibration under PRBS data on din, with two rows of the project's own at tt: the code found with data may differ by at most one from the quiet code, and the period error after that calibration is at most 1.5 %. It is a configuration of its own because signoff runs a configuration's benches in the order of its rows, locked rows first, so inside signoff/barsync.toml this longest run would start last. signoff/trim_range.toml runs the trim_range bench over ten mismatch samples where the code for Tb is lowest and highest over process, supply, temperature and passives (ss at 1.08 V, −40 °C with bcs passives and ff at 1.32 V, 85 °C with wcs passives, found by runs of the ring at codes 0 and 63 of every process, by hand) and at the four corners that held the extremes of earlier bias chains, and holds mean ± 3σ of that code at least 4 codes inside each end of the range. signoff/barsync.toml also holds a row of the project's own on a 16-code trim step while the ring runs: the first counted window after the step against a repeated one, at most 0.1 % at tt, ss and ff, and a row that holds the first edge of the cdr bench to 5 % at ff, 1.08 V, 85 °C, where the squarer's delay is the largest share of the period. signoff/first_edge.toml runs the first_edge_trim bench, which searches the code on the extracted bias_trim and gated_core as cal_logic does and measures the first edge against Tb/2 at that code, at the four crossings where it came within 1 % of the limit before the squarer was mended (ff at 1.08 V, 85 °C and −40 °C, tt at 1.08 V, 85 °C, all with bcs passives, and fs at 1.2 V, 27 °C). The five planted faults (tests/faults/) must each be caught: a vbp copy at 0.6 of its width in bias_trim by row first_edge_core, a misdrawn clear net in gated_core by its LVS, an edge detector that takes din past the din filter by row pulse_releases (all three in signoff/gated_core.toml), trim bit 3 of bias_trim with half its units by row model_match, and a period counter of cal_logic that starts at one by row logic_bench (both in signoff/barsync.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints, so the IP is not signed off while a row stands there.
+The project needs the `signoff` command of this machine. signoff/barsync.toml runs the whole-circuit benches at the corners of signoff/barsync.limits.toml, a copy of the locked limits, on the extractions of the drawn gated_core and bias_trim, and the command benches model (block runs and the Python model at each corner), logic (the Verilator testbench and the Icarus reset test of cal_logic) and flow (cal_logic through the stock OpenROAD flow), and judges every row. signoff/gated_core.toml checks DRC, LVS and extraction of both drawn blocks and runs the core alone (row first_edge_core of signoff/gated_core.limits.toml, a mismatch row of the project's own, and three rows of the project's own on din pulses of 50 to 300 ns inside runs of equal bits: no gate release, no bit lost and no real din edge missed). signoff/cal_data.toml holds the calibration under PRBS data on din, with two rows of the project's own at tt: the code found with data may differ by at most one from the quiet code, and the period error after that calibration is at most 1.5 %. It is a configuration of its own because signoff runs a configuration's benches in the order of its rows, locked rows first, so inside signoff/barsync.toml this longest run would start last. signoff/trim_range.toml runs the trim_range bench over ten mismatch samples where the code for Tb is lowest and highest among the conditions searched (ss at 1.08 V, −40 °C with bcs passives and ff at 1.32 V, 85 °C with wcs passives, found by runs of the ring at codes 0 and 63 of every process at those two ends of supply and temperature, by hand; ss at 1.08 V, 85 °C with bcs passives was not searched and its margin over mismatch is not measured) and at the four corners that held the extremes of earlier bias chains, and holds mean ± 3σ of that code at least 4 codes inside each end of the range. signoff/barsync.toml also holds a row of the project's own on a 16-code trim step while the ring runs: the first counted window after the step against a repeated one, at most 0.1 % at tt, ss and ff, and a row that holds the first edge of the cdr bench to 5 % at ff, 1.08 V, 85 °C, where the squarer's delay is the largest share of the period. signoff/first_edge.toml runs the first_edge_trim bench, which searches the code on the extracted bias_trim and gated_core as cal_logic does and measures the first edge against Tb/2 at that code, at the four crossings where it came within 1 % of the limit before the squarer was mended (ff at 1.08 V, 85 °C and −40 °C, tt at 1.08 V, 85 °C, all with bcs passives, and fs at 1.2 V, 27 °C). The five planted faults (tests/faults/) must each be caught: a vbp copy at 0.6 of its width in bias_trim by row first_edge_core, a misdrawn clear net in gated_core by its LVS, an edge detector that takes din past the din filter by row pulse_releases (all three in signoff/gated_core.toml), trim bit 3 of bias_trim with half its units by row model_match, and a period counter of cal_logic that starts at one by row logic_bench (both in signoff/barsync.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints, so the IP is not signed off while a row stands there.
 
 The benches run under Gear integration at reltol 1e-4, trtol 1 and chgtol 1e-15 with a 100 ns maximum step. The default chgtol lets a latch inside a kit cell flip in one step unseen, so the receiver flip-flop changed q with clk low (Barsync design notes, sections 1.10 and 1.11); the flop bench keeps the kit flip-flop alone as a test of those settings.
 
