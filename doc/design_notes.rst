@@ -1599,8 +1599,10 @@ none at ff, with no bit lost (signoff sim of signoff/gated_core.toml,
 commit 36b1e08, without mismatch samples). The cdr row
 first_edge_low_supply and signoff/first_edge.toml, which holds the four
 crossings that came within 1 % of the limit, keep the case in every CI run.
-make first-edge runs the bench at all sixteen supply, temperature and
-process ends of tt, ss and ff.
+make first-edge runs the bench at tt, at ff, 1.08 V, 85 °C with wcs
+passives and at the four supply and temperature ends of tt, ss and ff,
+fourteen conditions of the table (its ss and ff corners repeat ss, 1.08 V,
+−40 °C and ff, 1.32 V, 85 °C); sf and fs were run by hand.
 
 2 Calibration codes and CPU time
 ================================
