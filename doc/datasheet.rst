@@ -113,8 +113,8 @@ when gate rises, so its first rising edge comes Tck/2 later, in the middle
 of the delayed bit on data. The clk squarer switches where its delay after a
 release makes up for the faster first stage delays, and the first edge lay
 within 2.7 % of Tb of Tb/2 at every supply, temperature and process end of
-tt, ss and ff run on the extracted blocks (Barsync design notes, section
-1.26). A receiver flip-flop samples data on the rising
+tt, ss and ff run on the extracted blocks (trim_edge bench, signoff sim by
+hand on commit 36b1e08; Barsync design notes, section 1.26). A receiver flip-flop samples data on the rising
 edge of clk. The ring is cleared at the din edge, τd before the delayed bit
 ends, so the longest run of equal bits is about (0.5 − ε)/α for a fast ring
 and 0.5 + (1/3 − ε)/α for a slow one, where α is the period error and ε the

@@ -126,7 +126,7 @@ The rows of signoff/trim_range.toml are given in the following table. Its verdic
 
 <!-- end of results -->
 
-That run exited 0. signoff/barsync.toml, signoff/cal_data.toml, signoff/first_edge.toml and signoff/trim_range.toml were signed off (SIGNOFF PASS), and both planted faults of signoff/barsync.toml were caught. signoff/gated_core.toml met DRC, LVS, extraction and its first-edge rows and caught the planted clear net and vbp copy faults (the latter by 5.28 % at ss against the 5 % limit), and stays open on pulse_releases (one release at tt and at ss, no bit lost) and the planted filter bypass, which cannot be caught while that row fails. Both stand in signoff/pending. The first edge after a release lies within 2.66 % of Tb of Tb/2 at every condition of the CI run and of the trim_edge runs by hand at tt, ss and ff at every supply and temperature end (Barsync design notes, section 1.26). Each cdr, cal and cal_data run printed its own CPU (cpu_min, read from the kernel): a cdr run took 20.4 to 34.5 minutes against the 15 minutes that the architecture budgets, a cal sample 15.5 to 22.1 against 12 and cal_data 40.3 against 25, so CI takes well over its aim of 45 minutes (signoff/pending, cdr_cpu; Barsync design notes, section 2.7). Every figure of the tables above was the same to the digit in the CI run of 36b1e08, whose runs took 23.8 to 24.9, 14.1 to 14.6 and 32.2 minutes and 80 min 12 s in all. The bias chain's own figures that miss the architecture's targets (active power against 1.16 µW, the period σ at code 0, the pref time constant, the trim DNL and the worst-case error budget) are listed in signoff/pending with their figures (Barsync design notes, section 1.25). The reference runs of the simulator settings (section 4) were made on the schematic, and doc/crossings.rst holds the crossings of the chain before the stacked one, because make crossings was not run again on this design.
+That run exited 0. signoff/barsync.toml, signoff/cal_data.toml, signoff/first_edge.toml and signoff/trim_range.toml were signed off (SIGNOFF PASS), and both planted faults of signoff/barsync.toml were caught. signoff/gated_core.toml met DRC, LVS, extraction and its first-edge rows and caught the planted clear net and vbp copy faults (the latter by 5.28 % at ss against the 5 % limit), and stays open on pulse_releases (one release at tt and at ss, no bit lost) and the planted filter bypass, which cannot be caught while that row fails. Both stand in signoff/pending. The first edge after a release lies within 2.66 % of Tb of Tb/2 at every condition of the CI run and of the trim_edge runs by hand at tt, ss and ff at every supply and temperature end (signoff sim on commit 36b1e08; Barsync design notes, section 1.26). Each cdr, cal and cal_data run printed its own CPU (cpu_min, read from the kernel): a cdr run took 20.4 to 34.5 minutes against the 15 minutes that the architecture budgets, a cal sample 15.5 to 22.1 against 12 and cal_data 40.3 against 25, so CI takes well over its aim of 45 minutes (signoff/pending, cdr_cpu; Barsync design notes, section 2.7). Every figure of the tables above was the same to the digit in the CI run of 36b1e08, whose runs took 23.8 to 24.9, 14.1 to 14.6 and 32.2 minutes and 80 min 12 s in all. The bias chain's own figures that miss the architecture's targets (active power against 1.16 µW, the period σ at code 0, the pref time constant, the trim DNL and the worst-case error budget) are listed in signoff/pending with their figures (Barsync design notes, section 1.25). The reference runs of the simulator settings (section 4) were made on the schematic, and doc/crossings.rst holds the crossings of the chain before the stacked one, because make crossings was not run again on this design.
 
 ## 3 Use
 
