@@ -561,9 +561,9 @@ schematic netlists of commit b307c6c.
      - make bias-op by hand, and bias_settling at ss in every CI run.
      - yes
    * - Q1
-     - At ff, 1.08 V, 85 °C the first clk edge came 5.0 % of Tb late, since
-       the squarer's switch point followed the NMOS threshold.
+     - At ff, 1.08 V, 85 °C the first clk edge came 5.0 % of Tb late: the
+       squarer's switch point followed the NMOS threshold.
      - minor
-     - The ring has its own squarer, sq_clock, with MNI of 0.15 × 3.5 µm.
-     - first_edge_low_supply and signoff/first_edge.toml in every CI run.
+     - The ring has its own squarer, sq_clock, with a 3.5 µm MNI.
+     - first_edge_low_supply, signoff/first_edge.toml.
      - yes
